@@ -1,0 +1,84 @@
+"""Figures of the top and mismatch benches from the waveforms that their decks write.
+
+    python3 -m drawnasync.post top|mismatch [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. The supply is read from $SIGNOFF_VDD.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from .square import MeasurementError, edges, frequency_and_duty, read_table
+
+FULL_SCALE = 0.8
+LEVELS = {"0": 0.0, "p05": 0.5, "m05": -0.5}
+
+
+def plateaus(time, stimulus, level, tolerance=0.005):
+    """(start, stop) of each stretch where the stimulus sits at level."""
+    inside = numpy.abs(stimulus - level) < tolerance
+    changes = numpy.flatnonzero(numpy.diff(inside.astype(int)))
+    bounds = numpy.concatenate(([0], changes + 1, [len(time)]))
+    return [(time[first], time[last - 1]) for first, last in zip(bounds[:-1], bounds[1:]) if inside[first]]
+
+
+def band(vdd):
+    return 0.3 * vdd, 0.7 * vdd
+
+
+def top(folder, vdd):
+    table = read_table(folder / "top.dat", ["time", "v(y)", "u"])
+    time, output, stimulus = table["time"], table["v(y)"], table["u"] / FULL_SCALE
+    figures = {}
+    for name, level in LEVELS.items():
+        found = plateaus(time, stimulus, level)
+        if len(found) != 1:
+            raise MeasurementError(f"the input sits at u = {level:g} in {len(found)} stretches, one expected")
+        start, stop = found[0]
+        if stop - start < 5e-6:
+            raise MeasurementError(f"the stretch at u = {level:g} lasts {stop - start:g} s, under 5 us")
+        # the first third of a stretch is the loop settling after the input step
+        frequency, duty = frequency_and_duty(time, output, *band(vdd), start + (stop - start) / 3, stop)
+        figures[name] = frequency, duty
+    return {
+        "f0_mhz": figures["0"][0] / 1e6,
+        "duty_zero": figures["0"][1],
+        "duty_p05": figures["p05"][1],
+        "duty_m05": figures["m05"][1],
+        "f_p05_mhz": figures["p05"][0] / 1e6,
+        "f_m05_mhz": figures["m05"][0] / 1e6,
+        "f_ratio_p05": figures["p05"][0] / figures["0"][0],
+    }
+
+
+def mismatch(folder, vdd, skipped=3, counted=8):
+    table = read_table(folder / "mismatch.dat", ["time", "v(y)"])
+    rising, _ = edges(table["time"], table["v(y)"], *band(vdd))
+    if len(rising) < skipped + counted + 1:
+        raise MeasurementError(f"{len(rising)} rising edges, {skipped + counted + 1} needed")
+    start, stop = rising[skipped], rising[skipped + counted]
+    frequency, duty = frequency_and_duty(table["time"], table["v(y)"], *band(vdd), start, stop, cycles=counted)
+    return {"duty_error": abs(duty - 0.5), "duty_sample": duty, "f0_sample_mhz": frequency / 1e6}
+
+
+def main(argv):
+    if len(argv) not in (1, 2) or argv[0] not in ("top", "mismatch"):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        figures = {"top": top, "mismatch": mismatch}[argv[0]](folder, vdd)
+    except (KeyError, ValueError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

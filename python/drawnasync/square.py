@@ -1,0 +1,91 @@
+"""Frequency and duty cycle of a sampled square wave."""
+
+import math
+from pathlib import Path
+
+import numpy
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_table(path, columns):
+    """Columns of a table written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    header = [name.lower() for name in lines[0]]
+    try:
+        [float(word) for word in lines[0]]
+    except ValueError:
+        lines = lines[1:]
+    else:
+        header = []
+    if header and len(header) != len(columns):
+        raise MeasurementError(f"{path}: columns {header}, expected {len(columns)}")
+    if header and [name.lower() for name in columns] != header:
+        raise MeasurementError(f"{path}: columns {header}, expected {columns}")
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: {len(lines)} rows")
+    if any(len(line) != len(columns) for line in lines):
+        raise MeasurementError(f"{path}: a row without {len(columns)} values")
+    try:
+        table = numpy.array(lines, dtype=float)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    if numpy.any(numpy.diff(table[:, 0]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return {name: table[:, index] for index, name in enumerate(columns)}
+
+
+def edges(time, value, low, high):
+    """Times of rising and falling edges, each interpolated where the wave crosses the middle of the band.
+
+    A transition counts only once the wave has gone from one side of the band to the other, so
+    ringing inside the band is not an edge.
+    """
+    time, value = numpy.asarray(time, float), numpy.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasurementError("time and value differ in shape")
+    if not low < high:
+        raise MeasurementError("the band needs low < high")
+    middle = (low + high) / 2
+    rising, falling = [], []
+    state = None
+    for index in numpy.flatnonzero((value <= low) | (value >= high)):
+        now = value[index] >= high
+        if state is not None and now != state:
+            before = index - 1
+            while before > 0 and (value[before] >= middle) == now:
+                before -= 1
+            # interpolate across the last middle crossing before this point
+            t0, t1, v0, v1 = time[before], time[before + 1], value[before], value[before + 1]
+            crossing = t0 if v1 == v0 else t0 + (middle - v0) * (t1 - t0) / (v1 - v0)
+            (rising if now else falling).append(crossing)
+        state = now
+    return numpy.array(rising), numpy.array(falling)
+
+
+def frequency_and_duty(time, value, low, high, start=-math.inf, stop=math.inf, cycles=3):
+    """Mean frequency and duty cycle over the whole periods between start and stop.
+
+    A period runs from one rising edge to the next; the duty cycle is the share of it spent high.
+    """
+    rising, falling = edges(time, value, low, high)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < cycles + 1:
+        raise MeasurementError(f"{len(rising) - 1 if len(rising) else 0} whole periods between {start:g} and {stop:g} s, {cycles} needed")
+    highs = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if len(inside) != 1:
+            raise MeasurementError(f"{len(inside)} falling edges in the period from {first:g} s")
+        highs.append(inside[0] - first)
+    periods = numpy.diff(rising)
+    return 1 / numpy.mean(periods), float(numpy.sum(highs) / numpy.sum(periods))

@@ -1,0 +1,94 @@
+import numpy
+import pytest
+
+from drawnasync import post
+from drawnasync.square import MeasurementError
+from waves import square
+
+VDD = 1.8
+
+
+def stretches(parts, vdd=VDD):
+    """Concatenate (u, frequency, duty, length) stretches into the columns of top.dat."""
+    times, outputs, inputs, offset = [], [], [], 0.0
+    for number, (level, frequency, duty, length) in enumerate(parts):
+        time, value = square(frequency, duty, length, vdd=vdd, seed=number + 1)
+        times.append(time[1:] + offset)
+        outputs.append(value[1:])
+        inputs.append(numpy.full(len(time) - 1, level * post.FULL_SCALE))
+        offset += length
+    return numpy.concatenate(times), numpy.concatenate(outputs), numpy.concatenate(inputs)
+
+
+def save(path, columns, names):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_top_figures(tmp_path):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    figures = post.top(tmp_path, VDD)
+    assert figures["f0_mhz"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["duty_p05"] == pytest.approx(0.75, abs=2e-3)
+    assert figures["duty_m05"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["f_ratio_p05"] == pytest.approx(0.8, rel=3e-3)
+    assert figures["f_m05_mhz"] == pytest.approx(0.7, rel=2e-3)
+
+
+def test_top_keeps_plus_and_minus_apart(tmp_path):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (-0.5, 0.7e6, 0.3, 12e-6), (0.5, 0.8e6, 0.8, 12e-6)]), ["time", "v(y)", "u"])
+    figures = post.top(tmp_path, VDD)
+    assert figures["duty_p05"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["duty_m05"] == pytest.approx(0.3, abs=2e-3)
+
+
+def test_top_needs_every_input_level(tmp_path):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6)]), ["time", "v(y)", "u"])
+    with pytest.raises(MeasurementError):
+        post.top(tmp_path, VDD)
+
+
+def test_top_fails_on_a_stuck_output(tmp_path):
+    time, output, inputs = stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
+    output[time > 14e-6] = VDD
+    save(tmp_path / "top.dat", (time, output, inputs), ["time", "v(y)", "u"])
+    with pytest.raises(MeasurementError):
+        post.top(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("duty", [0.49, 0.52])
+def test_mismatch_error(tmp_path, duty):
+    time, value = square(1.1e6, duty, 14e-6)
+    save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
+    figures = post.mismatch(tmp_path, VDD)
+    assert figures["duty_error"] == pytest.approx(abs(duty - 0.5), abs=1e-3)
+    assert figures["f0_sample_mhz"] == pytest.approx(1.1, rel=2e-3)
+
+
+def test_mismatch_needs_eleven_periods(tmp_path):
+    time, value = square(1e6, 0.5, 9e-6)
+    save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
+    with pytest.raises(MeasurementError):
+        post.mismatch(tmp_path, VDD)
+
+
+def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["top", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_command_fails_without_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    time, value = square(1.1e6, 0.5, 14e-6)
+    save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
+    assert post.main(["mismatch", str(tmp_path)]) == 1
+
+
+def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, value = square(1.1e6, 0.5, 14e-6)
+    save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
+    assert post.main(["mismatch", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["duty_error"]) == pytest.approx(0, abs=1e-3)
