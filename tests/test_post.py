@@ -92,3 +92,11 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     assert post.main(["mismatch", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["duty_error"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_top_ignores_passing_through_a_level(tmp_path):
+    time, output, inputs = stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
+    step = (time > 24e-6) & (time < 24.01e-6)
+    inputs[step] = numpy.linspace(0.4, -0.4, step.sum())
+    save(tmp_path / "top.dat", (time, output, inputs), ["time", "v(y)", "u"])
+    assert post.top(tmp_path, VDD)["f0_mhz"] == pytest.approx(1.0, rel=2e-3)

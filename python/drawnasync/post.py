@@ -17,12 +17,13 @@ FULL_SCALE = 0.8
 LEVELS = {"0": 0.0, "p05": 0.5, "m05": -0.5}
 
 
-def plateaus(time, stimulus, level, tolerance=0.005):
-    """(start, stop) of each stretch where the stimulus sits at level."""
+def plateaus(time, stimulus, level, tolerance=0.005, shortest=1e-6):
+    """(start, stop) of each stretch of at least the shortest time where the stimulus sits at level."""
     inside = numpy.abs(stimulus - level) < tolerance
     changes = numpy.flatnonzero(numpy.diff(inside.astype(int)))
     bounds = numpy.concatenate(([0], changes + 1, [len(time)]))
-    return [(time[first], time[last - 1]) for first, last in zip(bounds[:-1], bounds[1:]) if inside[first]]
+    found = [(time[first], time[last - 1]) for first, last in zip(bounds[:-1], bounds[1:]) if inside[first]]
+    return [(start, stop) for start, stop in found if stop - start >= shortest]
 
 
 def band(vdd):
