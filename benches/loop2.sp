@@ -17,6 +17,14 @@ ibias vdd ibias 10u
 xint inp inn refp refn outp outn sump sumn xp xn vcm ibias vdd 0 integrator2_open
 cloadp outp 0 70f
 cloadn outn 0 70f
+
+* comparator input network, 50k to the gate and 400k to a feedback level that y holds at vss or vrefl
+xcinp outp gatep 0 sky130_fd_pr__res_high_po_0p35 l=50
+xcinn outn gaten 0 sky130_fd_pr__res_high_po_0p35 l=50
+xcfbp gatep levelp 0 sky130_fd_pr__res_high_po_0p35 l=400
+xcfbn gaten leveln 0 sky130_fd_pr__res_high_po_0p35 l=400
+vlevelp levelp 0 0
+vleveln leveln 0 {vrefl}
 .ends harness2
 
 * differential loop, voltage and current injection at the op-amp inputs

@@ -24,9 +24,9 @@ case that held is listed below with the change it caused and the test or run tha
      - With the preamp tail taken from a beta multiplier the hysteresis follows 1/(mu Cox R), and f0
        reaches 1.6 MHz at ff_1v98_m40 and 0.63 MHz at ss_1v62_125.
      - high
-     - The preamp tail is set by a constant-overdrive replica referred to the 0.4 V reference, so the
-       hysteresis does not follow mobility or resistance.
-     - ``top`` bench, row ``limit_cycle`` at all five corners; ``comparator`` bench prints ``vh_mv``
+     - The hysteresis is set by resistive positive feedback around the preamp, Vh = vrefl Rin/Rf, so
+       it follows neither mobility nor the absolute resistance (see the comparator change below).
+     - ``top`` bench, row ``limit_cycle`` at all five corners; row ``comparator_hysteresis``
    * - 3
      - A pfet_01v8_lvt input pair at 0.8 V common mode leaves under 0.1 V for its tail at ss and -40 C.
      - medium
@@ -74,3 +74,47 @@ case that held is listed below with the change it caused and the test or run tha
      - The start-up bench runs a 1 us and a 10 ms supply ramp at every corner and reports the slower,
        against the running current of a separate operating point.
      - ``startup`` bench, row ``bias_startup``
+
+Comparator change
+-----------------
+
+The plan set the hysteresis with the preamp's cross-coupled load and a constant-overdrive tail. The
+built comparator sets it instead with a resistor ratio: each input reaches the preamp gate through
+50 kOhm, and 400 kOhm runs from that gate to a level that y switches between vss and vrefl, so the
+half hysteresis at the pins is 0.4 V x 50/400 = 50 mV. The cross-coupled load stays at 0.75 of the diode
+width and adds gain only. Vh then spreads by 0.5 % over the five corners, where a tail-current scheme
+still depends on how well the replica tracks the input pair.
+
+This change was reviewed in the same way as the plan, by working cases through the schematic. The
+resistive load that the comparator puts on integrator 2 (0.9 uA steps per side), its load on vrefl, the
+preamp's input range at ss_1v62_m40 and the overlap of y and yb showed no fault. The cases below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - The planned comparator fault, cross-coupled load widths swapped, no longer removes the
+       hysteresis in this comparator. The preamp then latches by itself, Vh rises to about 54 mV and f0
+       at ss_1v62_125 falls from 0.745 to 0.649 MHz, so every row still passes.
+     - medium
+     - The slip to plant is the feedback level tied to vrefh in place of vrefl, which gives Vh near
+       130 mV and moves the model's f0.
+     - not built yet (planted faults)
+   * - 11
+     - No row held the comparator's hysteresis or delay, and a misread threshold made ``delay_ns``
+       print 0, which a bound on the maximum alone would pass.
+     - medium
+     - Rows on ``vh_mv`` (45 to 55 mV) and ``delay_ns`` (1 to 40 ns) at every corner.
+     - rows ``comparator_hysteresis`` and ``comparator_delay``
+   * - 12
+     - The ``loop2`` bench loaded integrator 2 with a capacitor only, while the comparator puts
+       450 kOhm per side on it. At ss_1v62_125 that costs about 1.6 dB of gain.
+     - low
+     - The bench now carries the comparator's input resistors to both feedback levels.
+     - ``loop2`` bench

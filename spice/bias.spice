@@ -5,7 +5,7 @@
 * for the m2 branch at 1.62 v, so every pmos of the mirror is lvt.
 xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vov near 0.15 v at 10 ua
 xm2 p n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x m1
-xr1 nr vss vss sky130_fd_pr__res_high_po_1p41 l=42 $ about 9.9 kohm, 9.3 ua at tt, centred in the corner spread
+xr1 nr vss vss sky130_fd_pr__res_high_po_1p41 l=44 $ about 10.4 kohm, 8.7 ua at tt, centred in the 5 to 15 ua window over corners
 xm3 n1 p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for matching
 xm4 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as m3
 
