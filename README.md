@@ -87,7 +87,8 @@ The project needs the machine's `signoff` command, which judges every bench agai
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints. That list also holds the parts of the specification that are not built
 yet: the behavioural model, the sampler and decimator logic with its flow, the op-amp layout and its
-extraction, and three of the four planted faults.
+extraction, and the four planted faults of the plan. One planted fault exists: a start-up
+injector with its gate on vdd (tests/faults/dead_startup.patch), which the `startup` bench must fail.
 
 CI (`.ci/run`) installs numpy and pytest in build/venv and runs `make test`. It needs ngspice, signoff
 and the sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
