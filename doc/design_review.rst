@@ -67,13 +67,16 @@ case that held is listed below with the change it caused and the test or run tha
      - One comb subtraction per clock after the decimation strobe, with the output word registered.
      - not built yet (decimator and flow)
    * - 9
-     - A start-up device too weak at ss_1v62_m40 leaves the beta multiplier in its zero-current state.
-       A 1 us supply ramp injects enough current through gate capacitance to start the loop anyway,
-       while a 10 ms ramp does not, so a fast ramp alone hides the fault.
+     - A start-up device too weak at ss_1v62_m40 leaves the beta multiplier in its zero-current state,
+       and a single supply ramp can hide it. The case expected the fast ramp to start a dead core
+       through gate capacitance. With the start-up injector disabled it was the other way round at tt
+       and ff_1v98_m40, where the 10 ms ramp started the core from leakage and the 1 us ramp did not.
      - high
      - The start-up bench runs a 1 us and a 10 ms supply ramp at every corner and reports the slower,
-       against the running current of a separate operating point.
-     - ``startup`` bench, row ``bias_startup``
+       against the running current of a separate operating point. The disabled injector is kept as a
+       planted fault (tests/faults/dead_startup.patch), which fails at four of the five corners.
+       At ff_1v98_125 leakage starts even the disabled core within 1 us.
+     - ``startup`` bench, row ``bias_startup``, fault ``dead_startup``
 
 Comparator change
 -----------------
