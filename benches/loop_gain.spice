@@ -17,14 +17,11 @@ iiinjd 0 xd.xint.xamp.ctrl dc 0 ac 1
 vreplica rreplica 0 dc 0 ac 1
 xreplica rreplica 0 0 sky130_fd_pr__res_high_po_0p35 l=1
 
-* vdsat of the tail from a replica at the same current density as xm5
-vtailref tailref_supply 0 {vdd}
-itailref tailref_supply tailref 10u
-xtailref tailref tailref 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 .control
 op
-let tail_margin_mv = 1000*(v(xa.xint.xamp.tail) - @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat])
+let bias_ua = 1e6*i(v.xa.vsense)
+let tail_margin_mv = 1000*(v(xa.xint.xamp.tail) - @m.xa.xtailref.msky130_fd_pr__nfet_01v8[vdsat])
+print bias_ua
 print tail_margin_mv
 
 ac dec 40 1 1g
