@@ -2,6 +2,7 @@ CONFIG := signoff/drawnasync.toml
 CORNER ?= tt_1v80_27
 SEEDS ?= 30
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: test pytest signoff sim mc loop startup comparator layout extract model-sndr clean
 
@@ -28,7 +29,10 @@ startup:
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(CORNER)
 
-layout extract model-sndr:
+layout:
+	$(KLAYOUT_PYTHON) layout/opamp.py
+
+extract model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
