@@ -76,7 +76,10 @@ MIM = {
 # Input pair and cascodes: one row d1 [1c 1 | 2 2c | 2c 2 | 1 1c] d1, common centroid (ABBA) with
 # lvt dummies on both sides, so the stacked input and cascode fingers share their gradients.
 # PMOS loads xm3a/xm4a: ABBA with dummies; xm3b/xm4b: mirrored pair sharing its vdd source.
-# CMFB pair xmc1/xmc2: ABBA with dummies. xm8/xm9 and xm6/xm7 sit symmetrically about the pairs.
+# CMFB pair xmc1/xmc2: ABBA with dummies. xm8/xm9 and xm6/xm7 sit symmetrically about the pairs,
+# and the PMOS row is shifted to put the loads over the input pair.
+INPUT = ["xm1c", "xm1", "xm2", "xm2c", "xm2c", "xm2", "xm1", "xm1c"]
+LOADS = ["xm3a", "xm4a", "xm4a", "xm3a"]
 NMOS_ROW = [
     ("ibias", ["xmb0", "xmb1"]),
     ("nbias", ["xmb4", "xmc5", "xmc5"]),
@@ -85,21 +88,21 @@ NMOS_ROW = [
     ("vss", ["dummy_n6"]),
     ("vss", ["xm8"] * 4),
     ("vss", ["dummy_n12"]),
-    ("d1", ["xm1c", "xm1", "xm2", "xm2c", "xm2c", "xm2", "xm1", "xm1c"]),
+    ("d1", INPUT),
     ("vss", ["dummy_n12"]),
     ("vss", ["xm9"] * 4),
     ("vss", ["xm5"] * 5),
     ("tail", ["xmb6"]),
 ]
 PMOS_ROW = [
+    ("pbias", ["xmb2", "xmb3", "xmb3", "xmb5", "xmb5", "xmb2"]),
     ("ctrl", ["xmc3", "xmc4"]),
-    ("vdd", ["xm6"] * 4),
     ("d1", ["xm3b", "xm4b"]),
+    ("vdd", ["xm6"] * 4),
     ("vdd", ["dummy_p12"]),
-    ("d1", ["xm3a", "xm4a", "xm4a", "xm3a"]),
+    ("d1", LOADS),
     ("vdd", ["dummy_p12"]),
     ("vdd", ["xm7"] * 4),
-    ("pbias", ["xmb2", "xmb3", "xmb3", "xmb5", "xmb5", "xmb2"]),
 ]
 # Sense resistors: 4 stripes for each 49 um unit, the two chains in ABBA order (outp, outn, outn,
 # outp) between dummies. Miller resistors are a mirrored pair between dummies.
@@ -151,12 +154,13 @@ def cuts(layer, x0, y0, x1, y1, size, space):
             box(layer, x, y, x + size, y + size)
 
 
-def via(kind, x, y):
+def via(kind, x, y, pads=("met1", "met2", "met3", "met4")):
     size, *metals = VIAS[kind]
     half = size // 2
     box(kind, x - half, y - half, x + half, y + half)
     for metal, across, along in metals:
-        box(metal, x - half - across, y - half - along, x + half + across, y + half + along)
+        if metal in pads:
+            box(metal, x - half - across, y - half - along, x + half + across, y + half + along)
 
 
 def contact_column(centre, y0, y1):
@@ -306,8 +310,17 @@ def plate_vias(area):
     cuts("via3", *area, 200, 600)
 
 
+def island_length(fingers):
+    return SD + len(fingers) * (nm(MOS[fingers[0]][2]) + SD)
+
+
 def row_length(row):
-    return sum(SD + len(fingers) * (nm(MOS[fingers[0]][2]) + SD) for _, fingers in row) + GAP * (len(row) - 1)
+    return sum(island_length(fingers) for _, fingers in row) + GAP * (len(row) - 1)
+
+
+def middle(row, fingers):
+    index = [island[1] for island in row].index(fingers)
+    return row_length(row[:index]) + GAP * (index > 0) + island_length(fingers) // 2
 
 
 def label(text, layer, x, y):
@@ -335,12 +348,13 @@ track_y = {net: 500 + k * TRACK_PITCH for k, group in enumerate(TRACKS) for net 
 channel_top = 500 + (len(TRACKS) - 1) * TRACK_PITCH + 400
 
 # upper half: PMOS row in its n-well ring, MIMs beside it
-pmos_left, pmos_right = 2000, 2000 + row_length(PMOS_ROW)
+pmos_left = nmos_left + middle(NMOS_ROW, INPUT) - middle(PMOS_ROW, LOADS)
+pmos_right = pmos_left + row_length(PMOS_ROW)
 pmos_edge = channel_top + 2200
 pmos_top = pmos_edge + max(nm(MOS[fingers[0]][1]) for _, fingers in PMOS_ROW)
 stack_y = channel_top + 1000
-vdd_rail = ring(1000, channel_top + RING, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
-box("nwell", 1000 - RING - 200, channel_top - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
+vdd_rail = ring(pmos_left - 1000, channel_top + RING, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
+box("nwell", pmos_left - 1000 - RING - 200, channel_top - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
 x = pmos_left
 for start, fingers in PMOS_ROW:
     x = island(x, pmos_edge, -1, start, fingers, "vdd", vdd_rail, "stack") + GAP
@@ -359,21 +373,22 @@ plate_vias(plates["xccn"])
 plate_vias(plates["xcsn"])
 
 # drops onto the tracks
+# A via on a track gets no met2 pad, since the track encloses it and two close pads would leave a notch.
 spans = {}
 for net, x, y, style in drops:
     level = track_y[net]
     if style == "met1":
         box("met1", x - 130, y, x + 130, level)
-        via("via1", x, level)
+        via("via1", x, level, ["met1"])
     elif style == "stack":
         box("met1", x - 130, y, x + 130, stack_y)
         via("via1", x, stack_y)
         via("via2", x, stack_y)
         box("met3", x - 165, stack_y, x + 165, level)
-        via("via2", x, level)
+        via("via2", x, level, ["met3"])
     else:
         box("met3", x - 300, y, x + 300, level)
-        via("via2", x, level)
+        via("via2", x, level, ["met3"])
     low, high = spans.get(net, (x, x))
     spans[net] = min(low, x), max(high, x)
 for group in TRACKS:
@@ -385,7 +400,7 @@ for group in TRACKS:
 # labels
 for net in ["inp", "inn", "outp", "outn", "vcm", "ibias"] + PROBES:
     label(net, "met2", spans[net][0], track_y[net])
-label("vdd", "met1", 1000, vdd_rail)
+label("vdd", "met1", pmos_left - 1000, vdd_rail)
 label("vss", "met1", 1000, vss_rail)
 
 GDS.parent.mkdir(parents=True, exist_ok=True)
