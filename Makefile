@@ -6,13 +6,14 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: test pytest signoff sim mc loop startup comparator layout extract model-sndr clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run signoff/opamp.toml
 
 sim:
 	signoff sim $(CONFIG) top --corner $(CORNER)

@@ -72,10 +72,11 @@ figure.
 
 | command | what it does |
 |---|---|
-| `make test` | the pytest cases, then `signoff run signoff/drawnasync.toml` |
+| `make test` | the pytest cases, the op-amp layout, then `signoff run` on signoff/drawnasync.toml and signoff/opamp.toml |
 | `make sim CORNER=ss_1v62_m40` | the whole modulator in ngspice, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
+| `make layout` | build/layout/opamp.gds and doc/opamp_layout.png from layout/opamp.py, in the Python of `$PYTHON_EXE` (it needs the klayout module) |
 
 Corners are tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and ff_1v98_125, with res and cap high
 at ss and low at ff.
@@ -86,9 +87,15 @@ The project needs the machine's `signoff` command, which judges every bench agai
 (signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml). Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints. That list also holds the parts of the specification that are not built
-yet: the behavioural model, the sampler and decimator logic with its flow, the op-amp layout and its
-extraction, and the four planted faults of the plan. One planted fault exists: a start-up
-injector with its gate on vdd (tests/faults/dead_startup.patch), which the `startup` bench must fail.
+yet: the behavioural model, the sampler and decimator logic with its flow, the extracted op-amp in the
+modulator's own runs, and the rest of the four planted faults of the plan. Two planted faults exist: a
+start-up injector with its gate on vdd (tests/faults/dead_startup.patch), which the `startup` bench must
+fail, and a Miller capacitor whose top plate via is left out (tests/faults/miller_via.patch), which LVS
+must fail.
+
+The first op-amp is drawn by layout/opamp.py (`make layout`) and signed off alone by signoff/opamp.toml,
+which includes the locked signoff/opamp.limits.toml. That run requires zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match, and opamp1_dc_gain on the extracted netlist in `loop1`.
 
 CI (`.ci/run`) installs numpy and pytest in build/venv and runs `make test`. It needs ngspice, signoff
 and the sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
