@@ -78,6 +78,7 @@ MIM = {
 # PMOS loads xm3a/xm4a: ABBA with dummies; xm3b/xm4b: mirrored pair sharing its vdd source.
 # CMFB pair xmc1/xmc2: ABBA with dummies. xm8/xm9 and xm6/xm7 sit symmetrically about the pairs,
 # and the PMOS row is shifted to put the loads over the input pair.
+# Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
 INPUT = ["xm1c", "xm1", "xm2", "xm2c", "xm2c", "xm2", "xm1", "xm1c"]
 LOADS = ["xm3a", "xm4a", "xm4a", "xm3a"]
 NMOS_ROW = [
@@ -112,6 +113,7 @@ SMALL_ARRAY = ["dummy_small", "xrzp", "xrzn", "dummy_small", "xrbc", "xrctl", "d
 MIM_ROW = ["xcsp", "xccp", "xccn", "xcsn"]
 
 # routing channel between the rows: one met2 track for each group of nets, from the bottom up
+# Drops from below (NMOS, resistors) are met1 and drops from above (PMOS, MIMs) are met3, so they never meet.
 TRACKS = [
     ["ibias", "s1", "vq"], ["ctail", "s2", "zp"], ["cdump", "inp", "sp5"], ["vcm", "inn", "zn"], ["tail"],
     ["nbias"], ["cms"], ["pbias"], ["ctrl"], ["ctrlg"], ["vbc"], ["d1"], ["d2"], ["outp"], ["outn"],
