@@ -2,6 +2,7 @@ CONFIG := signoff/drawnasync.toml
 CORNER ?= tt_1v80_27
 SEEDS ?= 30
 PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
 CROSSINGS := ss_1v62_m40 ff_1v62_125 ss_rclow_1v62_m40 ss_rclow_1v62_125 ff_rchigh_1v98_m40 ff_rchigh_1v98_125
 CROSSING_BENCHES := loop1 loop2 comparator startup top
@@ -13,16 +14,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs, then the target fails if any did
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
-mc:
+mc: layout
 	signoff sim $(CONFIG) mismatch --corner $(CORNER) --samples $(SEEDS)
 
-loop:
+loop: layout
 	signoff sim $(CONFIG) loop1 loop2 --corner $(CORNER)
 
 startup:
@@ -36,14 +38,21 @@ crossings: $(CROSSINGS:%=build/crossings/%.log)
 	@! grep -L "^Not a sign-off" $^ | sed 's/^/unfinished: /' | grep .
 	@! grep -H "missed" $^
 
-build/crossings/%.log: FORCE
+build/crossings/%.log: FORCE layout
 	@mkdir -p build/crossings
 	-signoff sim crossings/drawnasync.toml $(CROSSING_BENCHES) --corner $* -D corner=$* > $@ 2>&1
 	@grep -E "^[a-z0-9]+ $*:" $@ || true
 
 FORCE:
 
-layout extract model-sndr:
+layout:
+	$(PYTHON) layout/opamp.py
+
+extract: layout
+	signoff extract signoff/opamp.toml opamp
+	signoff sim signoff/opamp.toml loop1 --corner $(CORNER)
+
+model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
