@@ -32,6 +32,10 @@ let gain = (v(outa) - v(outna))/(v(xa_p) - v(xa_n))
 let gaindb = db(gain)
 let gain_db = gaindb[0]
 print gain_db
+* a gain that never reaches 0 db leaves these defaults, which fail their rows
+let ugbw_mhz = 0
+let phase_deg = -180
+let cm_phase_deg = -180
 meas ac ugbw_mhz find fmhz when gaindb=0 fall=last
 
 * differential loop gain, middlebrook double injection
