@@ -42,6 +42,24 @@ def test_top_keeps_plus_and_minus_apart(tmp_path):
     assert figures["duty_m05"] == pytest.approx(0.3, abs=2e-3)
 
 
+@pytest.mark.parametrize("duty", [0.503, 0.497])
+def test_top_zero_input_error(tmp_path, duty):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, duty, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    figures = post.top(tmp_path, VDD)
+    assert figures["duty_zero"] == pytest.approx(duty, abs=2e-4)
+    assert figures["duty_zero_error"] == pytest.approx(0.003, abs=2e-4)
+
+
+def test_top_zero_input_error_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    lines = (tmp_path / "top.dat").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
+    (tmp_path / "top.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["top", str(tmp_path)]) == 1
+    assert "duty_zero_error" not in capsys.readouterr().out
+
+
 def test_top_needs_every_input_level(tmp_path):
     save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6)]), ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):

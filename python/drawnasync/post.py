@@ -47,6 +47,7 @@ def top(folder, vdd):
     return {
         "f0_mhz": figures["0"][0] / 1e6,
         "duty_zero": figures["0"][1],
+        "duty_zero_error": abs(figures["0"][1] - 0.5),
         "duty_p05": figures["p05"][1],
         "duty_m05": figures["m05"][1],
         "f_p05_mhz": figures["p05"][0] / 1e6,
