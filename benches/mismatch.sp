@@ -4,9 +4,9 @@ drawnasync mismatch: zero-input duty cycle of one mismatch sample
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* a 0.3 us kick at u = 0.25 leaves the operating point, then u = 0
-vinp_src sp 0 pwl(0 {vcm+0.1} 0.3u {vcm+0.1} 0.31u {vcm})
-vinn_src sn 0 pwl(0 {vcm-0.1} 0.3u {vcm-0.1} 0.31u {vcm})
+* u = 0 after a 100 ns nudge that starts the limit cycle, as in the top bench
+vinp_src sp 0 pwl(0 {vcm} 10n {vcm+0.01} 110n {vcm+0.01} 120n {vcm})
+vinn_src sn 0 pwl(0 {vcm} 10n {vcm-0.01} 110n {vcm-0.01} 120n {vcm})
 
 * clock held low, so the flop loads y without switching
 vclock clk_src 0 0
