@@ -17,8 +17,8 @@ integrator's summing nodes stays under 10 uV, so the first op-amp adds no measur
 remaining causes (the comparator's rise and fall delays, the y and yb skew, the DAC switch edges and the
 resistors' voltage coefficient) move D by under 2e-4 together. No circuit change was made.
 
-Fix. The benches start at u = 0, and a nudge at u = 0.025 from 10 to 120 ns starts the limit cycle. The
-``mismatch`` bench starts in the same way. The row ``duty_zero_nominal`` bounds the nominal
+Fix. The ``top`` bench starts at u = 0, and a nudge at u = 0.025 from 10 to 120 ns starts the limit
+cycle. The ``mismatch`` bench starts in the same way. The row ``duty_zero_nominal`` bounds the nominal
 \|D - 0.5\| at 0.003 at every corner.
 
 .. list-table::
@@ -30,6 +30,15 @@ Fix. The benches start at u = 0, and a nudge at u = 0.025 from 10 to 120 ns star
    * - tt_1v80_27
      - 0.5018
      - 0.49993
+   * - ss_1v62_m40
+     - not run
+     - 0.50004
    * - ss_1v62_125
      - 0.5055
      - 0.50003
+   * - ff_1v98_m40
+     - not run
+     - 0.49998
+   * - ff_1v98_125
+     - not run
+     - 0.49993
