@@ -45,10 +45,11 @@ The worst value over the corners named is given, with the corner where it occurs
 
 | figure | limit | result | corners | run |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.988 MHz at tt; 0.743 (ss_1v62_125) to 1.322 (ff_1v98_m40) MHz | all five | `top`, schematic |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7446 (ss_1v62_125) to 0.7488 | all five | `top`, schematic |
-| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2520 to 0.2590 (ss_1v62_125) | all five | `top`, schematic |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0078 (ss_1v62_m40), 0.0083 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, schematic |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.988 MHz at tt; 0.745 (ss_1v62_125) to 1.322 (ff_1v98_m40) MHz | all five | `top`, schematic |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7447 (ss_1v62_125) to 0.7489 | all five | `top`, schematic |
+| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2516 to 0.2591 (ss_1v62_125) | all five | `top`, schematic |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00007 (ff_1v98_125) | all five | `top`, schematic |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0048 (ss_1v62_125); ss_1v62_m40 read 0.0078 with the held kick and was not rerun | ss_1v62_m40, ss_1v62_125 | `mismatch`, schematic |
 | analog supply power, zero input | at most 2.6 mW | 0.699 mW | tt_1v80_27 | `top`, schematic |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 72.3 dB | ss_1v62_125 | `loop1`, schematic (extraction not built yet) |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 24.6 MHz | ss_1v62_125 | `loop1`, schematic (extraction not built yet) |
@@ -59,14 +60,19 @@ The worst value over the corners named is given, with the corner where it occurs
 | comparator half hysteresis | 45 to 55 mV | 50.03 to 50.27 mV | all five | `comparator`, schematic |
 | comparator delay at 0.5 V/us | 1 to 40 ns | 7.6 to 10.5 ns | all five | `comparator`, schematic |
 | DAC switch on-resistance | at most 2 kOhm | 1.40 kOhm (ss_1v62_m40) | all five | `comparator`, schematic |
-| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.753 to 0.764 | all five | `top`, schematic |
+| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.752 to 0.763 | all five | `top`, schematic |
 | model agreement, SNDR, decimator and flow rows | see signoff/drawnasync.limits.toml | not built yet | | listed in signoff/pending |
 
-The zero-input duty cycle of the nominal circuit is 0.5018 at tt and 0.5055 at ss_1v62_125 (printed as
-`duty_zero` by `top`); its cause has not been traced. ngspice finds the operating point of the mismatch
-bench only through its transient fallback. The bench leaves that point with a 0.3 us input kick and
-skips three periods before it measures, so the note that sign-off prints there does not touch the
-figure.
+The `top` and `mismatch` rows were rerun with `signoff sim` after the two benches changed how they
+start, and the other rows are from the full run before that change. No circuit changed in between.
+
+Both benches start from the loop's balanced operating point, the only DC solution of a loop with
+negative feedback at DC, with the comparator at its threshold and the DAC switches half on. ngspice
+reaches it through gmin stepping. A 100 ns nudge at u = 0.025 then starts the limit cycle, and the
+duty cycle is within 0.001 of 0.5 from the fourth period on. An input held from t = 0 is balanced in
+that point, and its release is a step that takes the loop about seven periods to settle from. With a
+held kick at u = 0.25 the zero-input duty cycle read 0.5018 at tt and 0.5055 at ss_1v62_125, although
+the circuit settles to within 2e-4 of 0.5 at both corners.
 
 ## Use
 
