@@ -14,6 +14,7 @@ vclock clk_src 0 0
 .control
 set wr_singlescale
 set wr_vecnames
+save v(y)
 tran 2n 18u
 wrdata mismatch.dat v(y)
 quit

@@ -118,3 +118,17 @@ def test_top_ignores_passing_through_a_level(tmp_path):
     inputs[step] = numpy.linspace(0.4, -0.4, step.sum())
     save(tmp_path / "top.dat", (time, output, inputs), ["time", "v(y)", "u"])
     assert post.top(tmp_path, VDD)["f0_mhz"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_top_reads_the_settled_end_of_each_stretch(tmp_path):
+    parts = [(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.62, 9e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.4, 9e-6), (-0.5, 0.7e6, 0.25, 9e-6)]
+    save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
+    figures = post.top(tmp_path, VDD)
+    assert figures["duty_p05"] == pytest.approx(0.75, abs=2e-3)
+    assert figures["duty_m05"] == pytest.approx(0.25, abs=2e-3)
+
+
+def test_top_refuses_a_stretch_too_short_to_settle(tmp_path):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    with pytest.raises(MeasurementError):
+        post.top(tmp_path, VDD)

@@ -15,6 +15,7 @@ from .square import MeasurementError, edges, frequency_and_duty, read_table
 
 FULL_SCALE = 0.8
 LEVELS = {"0": 0.0, "p05": 0.5, "m05": -0.5}
+WINDOW = 8e-6
 
 
 def plateaus(time, stimulus, level, tolerance=0.005, shortest=1e-6):
@@ -39,10 +40,10 @@ def top(folder, vdd):
         if len(found) != 1:
             raise MeasurementError(f"the input sits at u = {level:g} in {len(found)} stretches, one expected")
         start, stop = found[0]
-        if stop - start < 5e-6:
-            raise MeasurementError(f"the stretch at u = {level:g} lasts {stop - start:g} s, under 5 us")
-        # the first third of a stretch is the loop settling after the input step
-        frequency, duty = frequency_and_duty(time, output, *band(vdd), start + (stop - start) / 3, stop)
+        if stop - start < WINDOW + 3e-6:
+            raise MeasurementError(f"the stretch at u = {level:g} lasts {stop - start:g} s, under {(WINDOW + 3e-6) * 1e6:g} us")
+        # the loop settles from the input step before the window
+        frequency, duty = frequency_and_duty(time, output, *band(vdd), stop - WINDOW, stop)
         figures[name] = frequency, duty
     return {
         "f0_mhz": figures["0"][0] / 1e6,
