@@ -121,3 +121,68 @@ preamp's input range at ss_1v62_m40 and the overlap of y and yb showed no fault.
      - low
      - The bench now carries the comparator's input resistors to both feedback levels.
      - ``loop2`` bench
+
+Review of the first landing
+---------------------------
+
+The modulator as first landed on transistors was reviewed in the same way, by working cases through
+its benches and their figures. The cases below held. Each was fixed at its cause and is covered by the
+run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 13
+     - The ``loop1``, ``loop2`` and ``comparator`` benches biased their cell from an ideal 10 uA
+       source, while the bias cell delivers 6.05 uA at ss_1v62_m40 and 13.3 uA at ff_1v98_125. Their
+       figures described another circuit. Fed from the bias cell, op-amp 1's unity-gain frequency at
+       ss_1v62_125 reads 21.6 MHz instead of 24.6 MHz, and the comparator delay at ss_1v62_m40 reads
+       12.4 ns instead of 10.5 ns (schematic).
+     - medium
+     - Each block bench instantiates the bias cell at its corner, with the cell's other outputs
+       into the diodes that they feed. The loop benches print the bias current (``bias_ua``), and the
+       tail's saturation voltage is read from a replica fed by the same cell.
+     - ``loop1``, ``loop2`` and ``comparator`` benches at every corner
+   * - 14
+     - The nominal zero-input duty cycle read 0.5018 at tt_1v80_27 and 0.5055 at ss_1v62_125, a third
+       of the mismatch budget before any mismatch. The cause was the bench's start, not the circuit.
+       The input was held at u = 0.25 in the operating point, and its release was a step that the loop
+       had not settled from when the window opened. In long runs the circuit settles to 0.49995 (tt)
+       and 0.49986 (ss_1v62_125).
+     - medium
+     - The ``top`` and ``mismatch`` benches start at u = 0 and leave the operating point with a 100 ns
+       nudge at u = 0.025. A project row bounds the nominal \|D - 0.5\| at 0.003 at every corner.
+     - ``top`` bench, row ``duty_zero_nominal``; doc/failures/zero_input_settling.rst
+   * - 15
+     - The duty cycles at u = +0.5 and -0.5 were read from 4 us after each input step, while a step
+       settles with a time constant of R1 C1 R3/R4 (1.4 us, 1.8 us at high RC). At ss_1v62_125 they
+       read 0.7447 and 0.2591, and at the crossing ff_rchigh_1v98_125 the second reached 0.2632.
+     - medium
+     - The stretches at +0.5 and -0.5 last 18 us, and each figure is read over the last 8 us. At
+       ss_1v62_125 the duty cycles now read 0.7495 and 0.2505.
+     - ``top`` bench; test ``test_top_reads_the_settled_end_of_each_stretch``
+   * - 16
+     - The operating point of ``top`` and ``mismatch`` was taken for ngspice's transient fallback,
+       which can leave the comparator's latch half set in a sample. ngspice in fact reaches it through
+       gmin stepping, and the loop has negative feedback at DC, so its only DC solution is the balanced
+       one with the comparator at its threshold. A ``.nodeset`` on y cannot move it, and ``.ic`` on y
+       saturates both integrators.
+     - low
+     - No nodeset was added. The balanced point is the start of the transient, and the nudge of case
+       14 leaves it in a known direction. In 30 mismatch samples at ss_1v62_125 the operating point
+       converged by gmin stepping in every one.
+     - ``top`` and ``mismatch`` run logs; doc/failures/balanced_operating_point.rst
+   * - 17
+     - A loop bench whose open-loop gain never reaches 0 dB (an op-amp latched by a reversed CMFB
+       sense) left its crossing measures empty, which voided the run instead of failing its rows.
+     - low
+     - The unity-gain frequency and both phases default to values that fail their rows (0 MHz and
+       0 deg of margin) before they are measured, and the benches list those measures as allowed to
+       find nothing.
+     - fault ``cmfb_polarity``, caught by row ``opamp1_cmfb_phase_margin``

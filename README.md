@@ -30,59 +30,93 @@ section 6.2.
 | `bias` | spice/bias.spice | vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vss | beta multiplier on res_high_po with a latching start-up, three 10 uA outputs, 0.8 V divider |
 | `adsm` | spice/adsm.spice | vinp vinn vrefh vrefl y yb vdd vss | top level of the blocks above |
 
-Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas, and each
-internal net carries an estimated wire capacitance (`cw_*`) until the block is drawn.
+Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas. The
+op-amp is drawn (see Layout below) and every bench simulates both op-amps from its extracted netlist,
+with capacitance only. The other cells are still schematics, in which each internal net carries an
+estimated wire capacitance (`cw_*`).
 
 The half hysteresis is Vh = vrefl x Rin/Rf = 0.4 V x 50 kOhm/400 kOhm = 50 mV at the comparator's pins.
 It depends on the reference and on a ratio of one resistor type, so the limit-cycle frequency
 f0 = 1/(4 (Vh R4 C2/0.8 V + tau)) follows only the absolute R4 C2 spread and the comparator delay tau.
+An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, no layout extracted yet), as printed by
-`signoff run signoff/drawnasync.toml` (the `make test` of this revision) in build/signoff/drawnasync/spec/.
+The figures below were printed by the `signoff run` of both configurations in signoff/ in one CI run
+(`.ci/run` on a clean clone of commit 1c2a187, whose circuits, layout script and benches this revision
+keeps), and are in build/signoff/drawnasync/spec/ and build/signoff/opamp/. Both op-amps are the
+extracted layout in every figure. The comparator, DAC switches, bias and sampler flops are schematics.
 The worst value over the corners named is given, with the corner where it occurs.
 
-| figure | limit | result | corners | run |
+| figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.988 MHz at tt; 0.745 (ss_1v62_125) to 1.322 (ff_1v98_m40) MHz | all five | `top`, schematic |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7447 (ss_1v62_125) to 0.7489 | all five | `top`, schematic |
-| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2516 to 0.2591 (ss_1v62_125) | all five | `top`, schematic |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00007 (ff_1v98_125) | all five | `top`, schematic |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0048 (ss_1v62_125); ss_1v62_m40 read 0.0078 with the held kick and was not rerun | ss_1v62_m40, ss_1v62_125 | `mismatch`, schematic |
-| analog supply power, zero input | at most 2.6 mW | 0.699 mW | tt_1v80_27 | `top`, schematic |
-| op-amp 1 DC gain, integrator load | at least 60 dB | 72.3 dB | ss_1v62_125 | `loop1`, schematic (extraction not built yet) |
-| op-amp 1 unity-gain bandwidth | at least 15 MHz | 24.6 MHz | ss_1v62_125 | `loop1`, schematic (extraction not built yet) |
-| phase margin, differential loops | at least 45 deg | 62.7 (loop 1), 62.3 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, schematic |
-| phase margin, CMFB loops | at least 45 deg | 58.1 (loop 1), 58.0 (loop 2), both at ff_1v98_m40 | all five | `loop1`, `loop2`, schematic |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.987 MHz at tt; 0.744 (ss_1v62_125) to 1.321 (ff_1v98_m40) MHz | all five | `top`, extracted op-amps |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7490 (ff_1v98_125) to 0.7498 | all five | `top`, extracted op-amps |
+| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2502 to 0.2510 (ff_1v98_125) | all five | `top`, extracted op-amps |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00014 (tt_1v80_27) | all five | `top`, extracted op-amps |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0052 (ss_1v62_m40), 0.0050 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, extracted op-amps |
+| analog supply power, zero input | at most 2.6 mW | 0.698 mW | tt_1v80_27 | `top`, extracted op-amps |
+| op-amp 1 DC gain, integrator load | at least 60 dB | 71.8 dB | ss_1v62_125 | `loop1`, extracted (both configurations) |
+| op-amp 1 unity-gain bandwidth | at least 15 MHz | 20.6 MHz | ss_1v62_125 | `loop1`, extracted |
+| phase margin, differential loops | at least 45 deg | 67.9 (loop 1), 67.3 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, extracted |
+| phase margin, CMFB loops | at least 45 deg | 61.3 (loop 1), 61.0 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, extracted |
 | bias settling after 1 us and 10 ms supply ramps | at most 10 us | 0.19 us (ss_1v62_m40) | all five | `startup`, schematic |
 | bias running current | 5 to 15 uA | 6.05 (ss_1v62_m40) to 13.26 (ff_1v98_125) uA | all five | `startup`, schematic |
-| comparator half hysteresis | 45 to 55 mV | 50.03 to 50.27 mV | all five | `comparator`, schematic |
-| comparator delay at 0.5 V/us | 1 to 40 ns | 7.6 to 10.5 ns | all five | `comparator`, schematic |
+| comparator half hysteresis | 45 to 55 mV | 50.02 to 50.28 mV | all five | `comparator`, schematic |
+| comparator delay at 0.5 V/us | 1 to 40 ns | 7.4 to 12.4 ns (ss_1v62_m40) | all five | `comparator`, schematic |
 | DAC switch on-resistance | at most 2 kOhm | 1.40 kOhm (ss_1v62_m40) | all five | `comparator`, schematic |
-| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.752 to 0.763 | all five | `top`, schematic |
+| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.751 to 0.752 | all five | `top`, extracted op-amps |
+| op-amp area | reported | 9394 um² (157 x 60 um) | | `signoff run signoff/opamp.toml`, layout |
 | model agreement, SNDR, decimator and flow rows | see signoff/drawnasync.limits.toml | not built yet | | listed in signoff/pending |
 
-The `top` and `mismatch` rows were rerun with `signoff sim` after the two benches changed how they
-start, and the other rows are from the full run before that change. No circuit changed in between.
+The `loop1`, `loop2` and `comparator` benches take their bias current from the bias cell at each corner,
+so their figures follow the 6 to 13 uA that it delivers there. The `top` and `mismatch` benches start
+from the loop's balanced operating point, the only DC solution of a loop with negative feedback at DC,
+with the comparator at its threshold and the DAC switches half on. A 100 ns nudge at u = 0.025 starts
+the limit cycle. Each duty cycle at u = +-0.5 is read over the last 8 us of an 18 us stretch, after the
+step from the previous level has settled.
 
-Both benches start from the loop's balanced operating point, the only DC solution of a loop with
-negative feedback at DC, with the comparator at its threshold and the DAC switches half on. ngspice
-reaches it through gmin stepping. A 100 ns nudge at u = 0.025 then starts the limit cycle, and the
-duty cycle is within 0.001 of 0.5 from the fourth period on. An input held from t = 0 is balanced in
-that point, and its release is a step that takes the loop about seven periods to settle from. With a
-held kick at u = 0.25 the zero-input duty cycle read 0.5018 at tt and 0.5055 at ss_1v62_125, although
-the circuit settles to within 2e-4 of 0.5 at both corners.
+ngspice reaches the operating point of `top` and `mismatch` through true gmin stepping, which their run
+logs show. signoff notes it there as "converged only by ngspice's transient fallback". The fallback's
+own message ("Transient op started") does not occur in those logs, so the note is not taken as a fault.
+
+The shortest bench of each block and `top` were also run at six crossings of process, supply,
+temperature and passives (`make crossings`). Every row was met there, as recorded in doc/crossings.rst.
+
+## Layout
+
+![op-amp layout](doc/opamp_layout.png)
+
+The first op-amp, with its CMFB and Miller capacitors, is drawn by one klayout.db script,
+layout/opamp.py (`make layout`, which writes build/layout/opamp.gds and doc/opamp_layout.png). The
+PMOS devices sit in one n-well row, the NMOS devices and the resistor arrays in a p-tap ring below a
+met2 routing channel, and the four MIM capacitors in a row beside the PMOS devices.
+
+| group | arrangement |
+|---|---|
+| input pair xm1/xm2 with cascodes xm1c/xm2c | one common-centroid (ABBA) row with lvt dummies at both ends |
+| PMOS loads xm3a/xm4a | ABBA with dummies; xm3b/xm4b a mirrored pair |
+| CMFB pair xmc1/xmc2 | ABBA with dummies |
+| output devices xm6/xm7, xm8/xm9 | symmetric about the pairs |
+| CMFB sense resistors | the two chains in ABBA order between dummy stripes, each 49 um unit as four stripes in series |
+| Miller resistors and MIM capacitors | mirrored pairs, the MIMs in one symmetric row |
+
+signoff/opamp.toml (kind analog, including the locked signoff/opamp.limits.toml) signs off the drawn
+op-amp alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and
+netgen, and the DC gain row on the extracted netlist in `loop1`. Antenna and density rules are not run.
+`make extract` extracts the op-amp (build/extracted/opamp.spice) and reruns `loop1` on it.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make test` | the pytest cases, the op-amp layout, then `signoff run` on signoff/drawnasync.toml and signoff/opamp.toml |
+| `make test` | the pytest cases, the op-amp layout, then `signoff run` on every configuration in signoff/ |
 | `make sim CORNER=ss_1v62_m40` | the whole modulator in ngspice, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
-| `make layout` | build/layout/opamp.gds and doc/opamp_layout.png from layout/opamp.py, in the Python of `$PYTHON_EXE` (it needs the klayout module) |
+| `make layout` | build/layout/opamp.gds and doc/opamp_layout.png from layout/opamp.py (needs the klayout Python module) |
+| `make extract CORNER=ss_1v62_125` | extraction of the drawn op-amp, then `loop1` on it, printing gain, UGBW and both phase margins |
+| `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
 
 Corners are tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and ff_1v98_125, with res and cap high
 at ss and low at ff.
@@ -90,25 +124,28 @@ at ss and low at ff.
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges every bench against the locked limits
-(signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml). Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
-signoff/pending, which CI prints. That list also holds the parts of the specification that are not built
-yet: the behavioural model, the sampler and decimator logic with its flow, the extracted op-amp in the
-modulator's own runs, and the rest of the four planted faults of the plan. Two planted faults exist: a
-start-up injector with its gate on vdd (tests/faults/dead_startup.patch), which the `startup` bench must
-fail, and a Miller capacitor whose top plate via is left out (tests/faults/miller_via.patch), which LVS
-must fail.
+(signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml, and signoff/opamp.limits.toml,
+included by signoff/opamp.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list of open items, signoff/pending, which CI prints. That
+list also holds the parts of the specification that are not built yet: the behavioural model, the
+sampler and decimator logic with its flow, the datasheet, and the planted faults in the comparator and
+the decimator. In CI's run, signoff/drawnasync.toml ends SIGNOFF OPEN with only those items failing and
+signoff/opamp.toml ends SIGNOFF PASS.
 
-The first op-amp is drawn by layout/opamp.py (`make layout`) and signed off alone by signoff/opamp.toml,
-which includes the locked signoff/opamp.limits.toml. That run requires zero DRC errors in the kit's
-KLayout deck and in Magic's rules, an LVS match, and opamp1_dc_gain on the extracted netlist in `loop1`.
+| planted fault | patch | caught by |
+|---|---|---|
+| start-up injector with its gate on vdd | tests/faults/dead_startup.patch | row `bias_startup` (`startup` bench) |
+| CMFB sense and vcm reference swapped on the CMFB pair, in schematic and layout | tests/faults/cmfb_polarity.patch | row `opamp1_cmfb_phase_margin` (`loop1` bench on the extracted op-amp) |
+| via to one Miller capacitor's top plate left out of the layout script | tests/faults/miller_via.patch | LVS of signoff/opamp.toml |
 
-CI (`.ci/run`) installs numpy and pytest in build/venv and runs `make test`. It needs ngspice, signoff
-and the sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
+CI (`.ci/run`) installs numpy, pytest and klayout in build/venv and runs `make test`. It needs ngspice,
+signoff, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, which no registry serves, and stops
+at once if one is missing. `make test` took 967 s in the CI run above on an 8-core machine.
 
 ## Documents
 
 | document | content |
 |---|---|
-| doc/design_review.rst | failing cases found in the plan, their fixes and the runs that cover them |
+| doc/design_review.rst | failing cases found in the plan and in the first landing, their fixes and the runs that cover them |
+| doc/crossings.rst | the crossing corners and every figure there |
 | doc/failures/ | one note a design failure, with its cause and fix |
