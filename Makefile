@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CROSSINGS := ss_1v62_m40 ff_1v62_125 ss_rclow_1v62_m40 ss_rclow_1v62_125 ff_rchigh_1v98_m40 ff_rchigh_1v98_125
 CROSSING_BENCHES := loop1 loop2 comparator startup top
 
-.PHONY: test pytest signoff sim mc loop startup comparator crossings layout extract model-sndr clean
+.PHONY: test pytest signoff sim mc loop startup comparator decimator vectors crossings layout extract model-sndr clean
 
 test: pytest signoff
 
@@ -32,6 +32,12 @@ startup:
 
 comparator:
 	signoff sim $(CONFIG) comparator --corner $(CORNER)
+
+decimator:
+	signoff sim $(CONFIG) decimator --corner tt_1v80_27
+
+vectors:
+	PYTHONPATH=python $(PYTHON) -m drawnasync.vectors
 
 # every crossing runs even when one misses a row, then any miss or unfinished run fails the target
 crossings: $(CROSSINGS:%=build/crossings/%.log)
