@@ -52,9 +52,11 @@ extract: layout
 	signoff extract signoff/opamp.toml opamp
 	signoff sim signoff/opamp.toml loop1 --corner $(CORNER)
 
-model-sndr:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# the model bench at one corner, then its output spectrum as a picture
+model-sndr: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	PYTHONPATH=python $(PYTHON) -m drawnasync.spectrum build/signoff/drawnasync.sim.model/spec/model/$(CORNER)/model_spectrum.npz \
+		build/model_spectrum_$(CORNER).png "model at $(CORNER), -6 dBFS 1 kHz"
 
 clean:
 	rm -rf build

@@ -57,8 +57,8 @@ def top(folder, vdd):
     }
 
 
-def mismatch(folder, vdd, skipped=3, counted=8):
-    table = read_table(folder / "mismatch.dat", ["time", "v(y)"])
+def mismatch(folder, vdd, skipped=3, counted=8, data="mismatch.dat"):
+    table = read_table(folder / data, ["time", "v(y)"])
     rising, _ = edges(table["time"], table["v(y)"], *band(vdd))
     if len(rising) < skipped + counted + 1:
         raise MeasurementError(f"{len(rising)} rising edges, {skipped + counted + 1} needed")

@@ -38,3 +38,32 @@ def sndr(samples, rate, tone, band, spread=3):
     if noise <= 0:
         raise ValueError("no noise in the band, the record cannot be a measurement")
     return 10 * numpy.log10(signal / noise)
+
+
+def plot(record, image, title):
+    """Writes the spectrum that the model bench saved as a small PNG (matplotlib, Agg)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    data = numpy.load(record)
+    frequency, power = data["frequency"], data["power"]
+    figure, axes = pyplot.subplots(figsize=(8, 4.5), dpi=100)
+    axes.plot(frequency[1:] / 1e3, 10 * numpy.log10(numpy.maximum(power[1:], 1e-20)), linewidth=0.8)
+    axes.axvline(5, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("power (dB re full scale)")
+    axes.set_title(f"{title}, in-band SNDR {float(data['sndr_db']):.1f} dB")
+    axes.set_xlim(0, frequency[-1] / 1e3)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(image)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m drawnasync.spectrum RECORD.npz IMAGE.png TITLE")
+    plot(*sys.argv[1:])
