@@ -7,6 +7,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 CROSSINGS := ss_1v62_m40 ff_1v62_125 ss_rclow_1v62_m40 ss_rclow_1v62_125 ff_rchigh_1v98_m40 ff_rchigh_1v98_125
 CROSSING_BENCHES := loop1 loop2 comparator startup top
 
+POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p0.6 p0.7 p0.8
+
 .PHONY: test pytest signoff sim mc loop startup comparator crossings layout extract model-sndr clean
 
 test: pytest signoff
@@ -42,6 +44,25 @@ build/crossings/%.log: FORCE layout
 	@mkdir -p build/crossings
 	-signoff sim crossings/drawnasync.toml $(CROSSING_BENCHES) --corner $* -D corner=$* > $@ 2>&1
 	@grep -E "^[a-z0-9]+ $*:" $@ || true
+
+# transfer sweep and plots, outside CI (plots need matplotlib)
+.PHONY: transfer plots
+
+# every point runs even when one fails, then the table marks it and the target fails
+transfer: $(POINTS:%=build/transfer/%.log)
+	@PYTHONPATH=python $(PYTHON) -m drawnasync.transfer table > build/transfer/table.rst; status=$$?; cat build/transfer/table.rst; exit $$status
+
+build/transfer/%.log: FORCE layout
+	@mkdir -p build/transfer
+	@start=$$(date +%s); signoff sim plots/drawnasync.toml transfer --corner tt_1v80_27 -j 1 -D run=u$* --at uin=$(subst m,-,$(subst p,,$*)) > $@ 2>&1; echo "wall time: $$(( $$(date +%s) - start )) s" >> $@
+	@grep -E "^transfer |^wall time" $@ || true
+
+plots: build/plots/bode1.log
+	PYTHONPATH=python $(PYTHON) -m drawnasync.plots
+
+build/plots/bode1.log: FORCE layout
+	@mkdir -p build/plots
+	signoff sim plots/drawnasync.toml bode1 --corner tt_1v80_27 -j 1 > $@ 2>&1 || { cat $@; exit 1; }
 
 FORCE:
 
