@@ -17,7 +17,8 @@ module adsm_digital (
 
     decimator #(
         .RATIO(10000),
-        .WIDTH(41)
+        .WIDTH(41),
+        .PARTS(3)
     ) decimator (
         .clk(clk),
         .rst_n(rst_n),

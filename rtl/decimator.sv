@@ -1,71 +1,95 @@
 module split_integrator #(
-    parameter int LOW_WIDTH = 21,
-    parameter int HIGH_WIDTH = 20
+    parameter int WIDTH = 41,
+    parameter int PARTS = 3
 ) (
-    input  logic                  clk,
-    input  logic                  rst_n,
-    input  logic [LOW_WIDTH-1:0]  low_in,
-    input  logic [HIGH_WIDTH-1:0] high_in,
-    output logic [LOW_WIDTH-1:0]  low,
-    output logic [HIGH_WIDTH-1:0] high
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] in,
+    output wire  [WIDTH-1:0] out
 );
 
-    logic carry;
+    localparam int PART_WIDTH = (WIDTH + PARTS - 1) / PARTS;
 
-    // the carry reaches the high half one cycle late, so each high half in the cascade
-    // runs one cycle behind its low half
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            low <= '0;
-            carry <= 1'b0;
-            high <= '0;
-        end else begin
-            {carry, low} <= low + low_in;
-            high <= high + high_in + carry;
+    wire [PARTS:0] carry;
+
+    assign carry[0] = 1'b0;
+
+    // each part adds the carry of the part below one cycle late, so part p of this sum,
+    // and of every sum after it, runs p cycles behind part 0
+    for (genvar p = 0; p < PARTS; p++) begin : part
+        localparam int LOW = p * PART_WIDTH;
+        localparam int SIZE = (p == PARTS - 1) ? WIDTH - LOW : PART_WIDTH;
+
+        logic [SIZE-1:0] value;
+        logic [SIZE+1:0] sum;
+        logic            carry_out;
+
+        // the carry enters as the lowest bit, so that synthesis builds one fast adder and
+        // not a row of full adders
+        assign sum = {1'b0, value, 1'b1} + {1'b0, in[LOW +: SIZE], carry[p]};
+
+        always_ff @(posedge clk) begin
+            if (!rst_n) begin
+                value <= '0;
+                carry_out <= 1'b0;
+            end else begin
+                value <= sum[SIZE:1];
+                carry_out <= sum[SIZE+1];
+            end
         end
+
+        assign out[LOW +: SIZE] = value;
+        assign carry[p+1] = carry_out;
     end
 
 endmodule
 
 
-// the borrow reaches the high half one cycle late, so the high half works one cycle after
-// its low_enable, on the high half that arrives that cycle
 module split_comb #(
-    parameter int LOW_WIDTH = 21,
-    parameter int HIGH_WIDTH = 20
+    parameter int WIDTH = 41,
+    parameter int PARTS = 3
 ) (
-    input  logic                  clk,
-    input  logic                  rst_n,
-    input  logic                  low_enable,
-    input  logic                  high_enable,
-    input  logic [LOW_WIDTH-1:0]  low_in,
-    input  logic [HIGH_WIDTH-1:0] high_in,
-    output logic [LOW_WIDTH-1:0]  low,
-    output logic [HIGH_WIDTH-1:0] high
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [PARTS-1:0] enable,
+    input  logic [WIDTH-1:0] in,
+    output wire  [WIDTH-1:0] out
 );
 
-    logic [LOW_WIDTH-1:0]  low_delayed;
-    logic [HIGH_WIDTH-1:0] high_delayed;
-    logic                  borrow;
+    localparam int PART_WIDTH = (WIDTH + PARTS - 1) / PARTS;
 
-    always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            low <= '0;
-            low_delayed <= '0;
-            borrow <= 1'b0;
-            high <= '0;
-            high_delayed <= '0;
-        end else begin
-            if (low_enable) begin
-                {borrow, low} <= {1'b0, low_in} - {1'b0, low_delayed};
-                low_delayed <= low_in;
-            end
+    wire [PARTS:0] borrow;
 
-            if (high_enable) begin
-                high <= high_in - high_delayed - borrow;
-                high_delayed <= high_in;
+    assign borrow[0] = 1'b0;
+
+    // part p works on its enable bit, one cycle after part p - 1, as the parts of the
+    // integrators arrive
+    for (genvar p = 0; p < PARTS; p++) begin : part
+        localparam int LOW = p * PART_WIDTH;
+        localparam int SIZE = (p == PARTS - 1) ? WIDTH - LOW : PART_WIDTH;
+
+        logic [SIZE-1:0] value;
+        logic [SIZE-1:0] delayed;
+        logic [SIZE+1:0] difference;
+        logic            borrow_out;
+
+        // the borrow enters as the lowest bit, as the carry does in split_integrator
+        assign difference = {1'b0, in[LOW +: SIZE], 1'b0} - {1'b0, delayed, borrow[p]};
+
+        always_ff @(posedge clk) begin
+            if (!rst_n) begin
+                value <= '0;
+                delayed <= '0;
+                borrow_out <= 1'b0;
+            end else if (enable[p]) begin
+                value <= difference[SIZE:1];
+                delayed <= in[LOW +: SIZE];
+                borrow_out <= difference[SIZE+1];
             end
         end
+
+        assign out[LOW +: SIZE] = value;
+        assign borrow[p+1] = borrow_out;
     end
 
 endmodule
@@ -74,7 +98,7 @@ endmodule
 module decimator #(
     parameter int RATIO = 10000,
     parameter int WIDTH = 41,
-    parameter int LOW_WIDTH = 21
+    parameter int PARTS = 3
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -83,80 +107,57 @@ module decimator #(
     output logic             valid
 );
 
-    localparam int HIGH_WIDTH = WIDTH - LOW_WIDTH;
-
-    logic [LOW_WIDTH-1:0]  integrated1_low, integrated2_low, integrated3_low;
-    logic [HIGH_WIDTH-1:0] integrated1_high, integrated2_high, integrated3_high;
+    logic [WIDTH-1:0] integrated1, integrated2, integrated3;
+    logic [WIDTH-1:0] combed1, combed2, combed3;
 
     logic [$clog2(RATIO)-1:0] phase;
-    logic                     strobe;
-    logic [1:4]               step;
-
-    logic [LOW_WIDTH-1:0]  comb1_low, comb2_low, comb3_low;
-    logic [HIGH_WIDTH-1:0] comb1_high, comb2_high, comb3_high;
+    logic [PARTS+2:0]         strobe;
 
     // integrators
-    split_integrator #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) integrator1 (
-        .clk(clk), .rst_n(rst_n),
-        .low_in(LOW_WIDTH'(sample)), .high_in('0),
-        .low(integrated1_low), .high(integrated1_high)
+    split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator1 (
+        .clk(clk), .rst_n(rst_n), .in(WIDTH'(sample)), .out(integrated1)
     );
 
-    split_integrator #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) integrator2 (
-        .clk(clk), .rst_n(rst_n),
-        .low_in(integrated1_low), .high_in(integrated1_high),
-        .low(integrated2_low), .high(integrated2_high)
+    split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator2 (
+        .clk(clk), .rst_n(rst_n), .in(integrated1), .out(integrated2)
     );
 
-    split_integrator #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) integrator3 (
-        .clk(clk), .rst_n(rst_n),
-        .low_in(integrated2_low), .high_in(integrated2_high),
-        .low(integrated3_low), .high(integrated3_high)
+    split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator3 (
+        .clk(clk), .rst_n(rst_n), .in(integrated2), .out(integrated3)
     );
 
-    // decimation
+    // decimation, strobe[k] k cycles after the decimation instant
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             phase <= '0;
-            strobe <= 1'b0;
-            step <= '0;
+            strobe <= '0;
         end else begin
             phase <= (phase == RATIO - 1) ? '0 : phase + 1'b1;
-            strobe <= phase == RATIO - 1;
-            step <= {strobe, step[1:3]};
+            strobe <= {strobe[PARTS+1:0], phase == RATIO - 1};
         end
     end
 
-    // combs, one half subtraction of each a cycle
-    split_comb #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) comb1 (
-        .clk(clk), .rst_n(rst_n),
-        .low_enable(strobe), .high_enable(step[1]),
-        .low_in(integrated3_low), .high_in(integrated3_high),
-        .low(comb1_low), .high(comb1_high)
+    // combs
+    split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb1 (
+        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS-1:0]), .in(integrated3), .out(combed1)
     );
 
-    split_comb #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) comb2 (
-        .clk(clk), .rst_n(rst_n),
-        .low_enable(step[1]), .high_enable(step[2]),
-        .low_in(comb1_low), .high_in(comb1_high),
-        .low(comb2_low), .high(comb2_high)
+    split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb2 (
+        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS:1]), .in(combed1), .out(combed2)
     );
 
-    split_comb #(.LOW_WIDTH(LOW_WIDTH), .HIGH_WIDTH(HIGH_WIDTH)) comb3 (
-        .clk(clk), .rst_n(rst_n),
-        .low_enable(step[2]), .high_enable(step[3]),
-        .low_in(comb2_low), .high_in(comb2_high),
-        .low(comb3_low), .high(comb3_high)
+    split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb3 (
+        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS+1:2]), .in(combed2), .out(combed3)
     );
 
-    // output word, both halves at once
+    // output word, all parts at once
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             data <= '0;
             valid <= 1'b0;
         end else begin
-            if (step[4]) data <= {comb3_high, comb3_low};
-            valid <= step[4];
+            if (strobe[PARTS+2]) data <= combed3;
+            valid <= strobe[PARTS+2];
         end
     end
 

@@ -6,9 +6,9 @@ from drawnasync.decimator import decimate, valid_cycles, word_count
 RATIO = 10000
 
 # as in rtl/: a bit at y reaches the decimated total after the two sampler flops and the
-# three integrators, and valid shows the word four clocks after the decimation instant
+# three integrators, and valid shows the word five clocks after the decimation instant
 LATENCY = 5
-OUTPUT_DELAY = 4
+OUTPUT_DELAY = 5
 
 
 def clocks(words):
@@ -33,8 +33,8 @@ def fir_words(bits, count):
     return numpy.array(words, dtype=numpy.int64)
 
 
-def square(clocks, period, high):
-    return (numpy.arange(clocks) % period < high).astype(numpy.uint8)
+def square(length, period, high):
+    return (numpy.arange(length) % period < high).astype(numpy.uint8)
 
 
 def test_all_ones_settle_to_the_full_scale():
@@ -85,12 +85,12 @@ def test_long_stream_stays_exact_through_integrator_wrap():
 
 
 def test_valid_timing():
-    assert word_count(RATIO + 4) == 0
-    assert word_count(RATIO + 5) == 1
-    assert word_count(3 * RATIO + 5) == 3
-    assert numpy.array_equal(valid_cycles(3), [RATIO + 4, 2 * RATIO + 4, 3 * RATIO + 4])
-    assert len(decimate(numpy.zeros(RATIO + 4, dtype=numpy.uint8))) == 0
-    assert len(decimate(numpy.zeros(RATIO + 5, dtype=numpy.uint8))) == 1
+    assert word_count(RATIO + 5) == 0
+    assert word_count(RATIO + 6) == 1
+    assert word_count(3 * RATIO + 6) == 3
+    assert numpy.array_equal(valid_cycles(3), [RATIO + 5, 2 * RATIO + 5, 3 * RATIO + 5])
+    assert len(decimate(numpy.zeros(RATIO + 5, dtype=numpy.uint8))) == 0
+    assert len(decimate(numpy.zeros(RATIO + 6, dtype=numpy.uint8))) == 1
 
 
 def test_output_type():

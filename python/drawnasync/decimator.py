@@ -10,10 +10,12 @@ MASK = (1 << WIDTH) - 1
 # sampler flops and the three integrators
 LATENCY = 5
 
-# valid shows the m-th word after clock m RATIO + OUTPUT_DELAY: the combs' low halves run
-# in the three clocks from m RATIO, each high half one clock after its low half, and the
-# output register takes the word one clock after the last high half
-OUTPUT_DELAY = 4
+# each integrator and comb works in PARTS parts, each part one clock behind the one below
+PARTS = 3
+
+# valid shows the m-th word after clock m RATIO + OUTPUT_DELAY: part p of comb c works at
+# clock m RATIO + c - 1 + p, and the output register takes the word one clock after the last
+OUTPUT_DELAY = PARTS + 2
 
 
 def check_bits(bits):
