@@ -9,7 +9,7 @@ CROSSING_BENCHES := loop1 loop2 comparator startup top
 
 POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p0.6 p0.7 p0.8
 
-.PHONY: test pytest signoff sim mc loop startup comparator decimator vectors crossings layout extract model-sndr clean
+.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings layout extract model-sndr clean
 
 test: pytest signoff
 
@@ -37,6 +37,9 @@ comparator:
 
 decimator:
 	signoff sim $(CONFIG) decimator --corner tt_1v80_27
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt_1v80_27
 
 vectors:
 	PYTHONPATH=python $(PYTHON) -m drawnasync.vectors
