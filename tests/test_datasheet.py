@@ -1,0 +1,37 @@
+import pytest
+
+from drawnasync import datasheet
+
+CONFIGURATION = {"spec": [
+    {"name": "limit_cycle", "figure": "top.f0_mhz", "min": 0.6, "max": 1.5, "unit": "MHz", "about": "f0"},
+    {"name": "duty_zero_mismatch", "figure": "mismatch.duty_error", "max": 0.015, "samples": 30},
+]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_take_min_typ_and_max_in_either_order(order):
+    measured = {
+        "limit_cycle": [("ss_1v62_125", 0.744), ("tt_1v80_27", 0.987), ("ff_1v98_m40", 1.321)][::order],
+        "duty_zero_mismatch": [("ss_1v62_m40 sample 1", 0.001), ("ss_1v62_m40 sample 2", 0.005),
+                               ("ss_1v62_125 sample 1", 0.003)][::order],
+    }
+    frequency, mismatch = datasheet.figure_rows(CONFIGURATION, measured)
+    assert frequency[3:7] == ["0.744", "0.987", "1.321", "MHz"]
+    assert frequency[7] == "transistors, op-amps extracted"
+    assert mismatch[3:6] == ["0.001", "0.003 (median)", "0.005"]
+    assert mismatch[8] == "ss_1v62_m40, ss_1v62_125"
+
+
+def test_a_row_without_a_value_fails():
+    with pytest.raises(ValueError):
+        datasheet.figure_rows(CONFIGURATION, {"limit_cycle": [("tt_1v80_27", 0.987)]})
+
+
+def test_a_bench_of_unknown_source_fails():
+    with pytest.raises(ValueError):
+        datasheet.figure_rows({"spec": [{"name": "x", "figure": "other.x", "max": 1}]}, {"x": [("tt_1v80_27", 0.5)]})
+
+
+def test_a_missing_run_fails(tmp_path, capsys):
+    assert datasheet.main(["a run", str(tmp_path)]) == 1
+    assert "datasheet:" in capsys.readouterr().err
