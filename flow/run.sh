@@ -6,9 +6,11 @@ work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/flow
 results=$work/results/sky130hd/adsm_digital/base
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# at most three cores, the rest is left to the benches that run beside the flow
-cores=$(nproc)
-(( cores > 3 )) && cores=3
+# signoff sets OMP_NUM_THREADS=1 for its simulations, and nproc follows it, so the count comes
+# from the machine. at most four cores, the rest is left to the benches that run beside the flow.
+cores=$(nproc --all)
+(( cores > 4 )) && cores=4
+export OMP_NUM_THREADS=$cores
 
 rm -rf "$work"
 mkdir -p "$work"
