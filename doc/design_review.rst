@@ -65,7 +65,11 @@ case that held is listed below with the change it caused and the test or run tha
        corner.
      - medium
      - One comb subtraction per clock after the decimation strobe, with the output word registered.
-     - not built yet (decimator and flow)
+       The two carry-saved halves of the plan still missed setup by 0.55 ns at ss_100C_1v60 with the
+       5 % derate, so every integrator and comb is built in three parts with registered carries
+       (doc/failures/decimator_pipeline_depth.rst).
+     - ``flow`` bench, rows flow_setup_slack_slow and flow_setup_slack_fast; ``decimator`` bench bit
+       for bit against the model's decimator
    * - 9
      - A start-up device too weak at ss_1v62_m40 leaves the beta multiplier in its zero-current state,
        and a single supply ramp can hide it. The case expected the fast ramp to start a dead core
