@@ -9,7 +9,7 @@ CROSSING_BENCHES := loop1 loop2 comparator startup top
 
 POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p0.6 p0.7 p0.8
 
-.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings layout extract model-sndr clean
+.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings layout extract model-sndr datasheet clean
 
 test: pytest signoff
 
@@ -43,6 +43,12 @@ flow:
 
 vectors:
 	PYTHONPATH=python $(PYTHON) -m drawnasync.vectors
+
+# the datasheet's tables from the signoff runs in build/signoff, RUN names that run
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN='...' names the run that made build/signoff" >&2; exit 1; }
+	PYTHONPATH=python $(PYTHON) -m drawnasync.datasheet "$(RUN)" > doc/figures.rst.new
+	mv doc/figures.rst.new doc/figures.rst
 
 # every crossing runs even when one misses a row, then any miss or unfinished run fails the target
 crossings: $(CROSSINGS:%=build/crossings/%.log)
