@@ -5,8 +5,8 @@ for the SKY130 process (sky130A, 1.8 V devices). It is the 5 kHz sensor channel 
 and industrial actuator controller. Two active RC integrators drive a hysteresis comparator, whose
 complementary outputs switch the feedback DACs between the 0.4 V and 1.2 V references. At zero input the
 loop runs in a limit cycle near 1 MHz, and the duty cycle of the output y carries the input as
-D = (1 + u)/2, with u = Vin/0.8 V. A 200 MHz two-flop sampler and a sinc-cubed decimator by 10000 are to
-turn y into 20 kS/s words. The loop follows the second-order ADSM with RC integrators in V. Kledrowetz,
+D = (1 + u)/2, with u = Vin/0.8 V. A 200 MHz two-flop sampler and a sinc-cubed decimator by 10000
+turn y into 41-bit words at 20 kS/s. The loop follows the second-order ADSM with RC integrators in V. Kledrowetz,
 *Asynchronous Delta-Sigma Modulators* (habilitation thesis, Brno University of Technology, 2021),
 section 6.2.
 
@@ -29,6 +29,7 @@ section 6.2.
 | `dac_switch` | spice/dac_switch.spice | y yb vrefh vrefl outp outn vdd vss | four transmission gates; y high gives outp = vrefh |
 | `bias` | spice/bias.spice | vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vss | beta multiplier on res_high_po with a latching start-up, three 10 uA outputs, 0.8 V divider |
 | `adsm` | spice/adsm.spice | vinp vinn vrefh vrefl y yb vdd vss | top level of the blocks above |
+| `adsm_digital` | rtl/adsm_digital.sv, rtl/sampler.sv, rtl/decimator.sv | clk rst_n y data[40:0] valid | two-flop synchroniser and Hogenauer sinc-cubed decimator by 10000 |
 
 Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas. The
 op-amp is drawn (see Layout below) and every bench simulates both op-amps from its extracted netlist,
@@ -114,12 +115,21 @@ netgen, and the DC gain row on the extracted netlist in `loop1`. Antenna and den
 | `make sim CORNER=ss_1v62_m40` | the whole modulator in ngspice, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
+| `make model-sndr CORNER=ss_1v62_125` | the `model` bench at one corner (block fits, model f0 against the transistors, SNDR of a -6 dBFS 1 kHz tone through the model, sampler and decimator), then build/model_spectrum_CORNER.png |
+| `make decimator` | the Icarus bench of the sampler and decimator against the model's decimator, and the reset test |
+| `make flow` | the stock OpenROAD flow on the sampler and decimator, with setup and hold slack at both corners and the routed DRC count |
+| `make vectors` | rewrites the decimator bench's vectors in tests/cases/ from the behavioural model |
 | `make layout` | build/layout/opamp.gds and doc/opamp_layout.png from layout/opamp.py (needs the klayout Python module) |
 | `make extract CORNER=ss_1v62_125` | extraction of the drawn op-amp, then `loop1` on it, printing gain, UGBW and both phase margins |
 | `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
+| `make -j3 transfer` | the whole modulator on transistors at tt_1v80_27 for u = -0.8 to +0.8 in steps of 0.1 (plots/drawnasync.toml) |
+| `make plots` | doc/transfer.png, doc/limit_cycle.png and doc/loop_gain.png from the transfer runs and the extracted op-amp's loop gain |
+| `make datasheet RUN='...'` | doc/figures.rst, the datasheet's tables, from the signoff runs in build/signoff |
 
 Corners are tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and ff_1v98_125, with res and cap high
-at ss and low at ff.
+at ss and low at ff. The model, the plots and the datasheet's tables are Python (numpy and numba, and
+matplotlib for the pictures). CI installs numpy, numba, pytest and klayout. matplotlib is needed only
+for `make model-sndr`, `make plots` and `make transfer`'s plot, which CI does not run.
 
 ## Sign-off
 
@@ -137,6 +147,8 @@ signoff/opamp.toml ends SIGNOFF PASS.
 | start-up injector with its gate on vdd | tests/faults/dead_startup.patch | row `bias_startup` (`startup` bench) |
 | CMFB sense and vcm reference swapped on the CMFB pair, in schematic and layout | tests/faults/cmfb_polarity.patch | row `opamp1_cmfb_phase_margin` (`loop1` bench on the extracted op-amp) |
 | via to one Miller capacitor's top plate left out of the layout script | tests/faults/miller_via.patch | LVS of signoff/opamp.toml |
+| comparator's hysteresis feedback level taken from vrefh in place of vrefl (Vh near 130 mV) | tests/faults/comparator_level.patch | row `comparator_hysteresis` (`comparator` bench), and row `model_limit_cycle`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench) |
+| registered carry between the decimator's integrator parts dropped | tests/faults/decimator_carry.patch | row `decimator_bench` (`decimator` bench) |
 
 CI (`.ci/run`) installs numpy, pytest and klayout in build/venv and runs `make test`. It needs ngspice,
 signoff, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, which no registry serves, and stops
