@@ -1,0 +1,315 @@
+drawnasync
+==========
+
+drawnasync is a clockless, fully differential, second-order asynchronous delta-sigma modulator on
+SKY130 (sky130A, 1.8 V devices) for a 5 kHz sensor channel. Two active RC integrators on two-stage
+Miller op-amps drive a hysteresis comparator, and the comparator's outputs switch two feedback DACs
+between the 0.4 V and 1.2 V references. The output y is a free-running square wave. At zero input it
+runs in a limit cycle near 1 MHz, and its duty cycle carries the input as D = (1 + u)/2, with
+u = Vin/0.8 V. A two-flop sampler at 200 MHz and a sinc-cubed decimator by 10000 turn y into 41-bit
+words at 20 kS/s. The loop follows the second-order ADSM with RC integrators in V. Kledrowetz,
+*Asynchronous Delta-Sigma Modulators* (habilitation thesis, Brno University of Technology, 2021),
+section 6.2.
+
+.. code-block:: text
+
+    vinp/vinn -R1-+            +-R3-+             +------------+  y/yb
+                  +-[opamp 1]--+    +-[opamp 2]---+ comparator +--+--> sampler -> decimator -> 20 kS/s
+    dac 1 ----R2--+   C1   +--R4----+   C2        +------------+  |
+      ^                    |                                      |
+      +-- dac_switch x2 (vrefl 0.4 V / vrefh 1.2 V) <-------------+
+    bias (beta multiplier, start-up, vcm divider) --> op-amps, comparator
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 60
+
+   * - cell
+     - file
+     - function
+   * - ``opamp``
+     - spice/opamp.spice
+     - two-stage Miller op-amp, nfet_01v8_lvt input pair with cascodes, continuous-time CMFB by a
+       resistive sense and a second pair, 1.5 pF Miller capacitors with zero resistors; drawn
+   * - ``integrator1``, ``integrator2``
+     - spice/integrator.spice
+     - op-amp with R1 = R2 = 200 kOhm and C1 = 8 pF, and with R3 = 200 kOhm, R4 = 230 kOhm and
+       C2 = 16 pF, in 10 kOhm res_high_po units and 1.6 pF cap_mim_m3_1 units
+   * - ``comparator``
+     - spice/comparator.spice
+     - preamp with a cross-coupled load, rail-to-rail output stage and inverters; the half hysteresis
+       Vh = vrefl Rin/Rf = 50 mV comes from a resistor ratio and the reference
+   * - ``dac_switch``
+     - spice/dac_switch.spice
+     - four transmission gates, y high connects outp to vrefh and outn to vrefl
+   * - ``bias``
+     - spice/bias.spice
+     - beta multiplier on res_high_po with a latching start-up, three 10 uA outputs, 0.8 V divider
+   * - ``adsm``
+     - spice/adsm.spice
+     - top level of the analog blocks
+   * - ``adsm_digital``
+     - rtl/adsm_digital.sv, rtl/sampler.sv, rtl/decimator.sv
+     - two-flop synchroniser and Hogenauer sinc-cubed decimator by 10000
+
+Pins
+----
+
+.. list-table:: ``adsm``
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - type
+     - description
+   * - vinp, vinn
+     - analog in
+     - differential input, 0.8 V common mode, full scale +-0.8 V differential
+   * - vrefh, vrefl
+     - reference
+     - 1.2 V and 0.4 V, each from a source of at most 10 Ohm
+   * - y, yb
+     - digital out
+     - complementary comparator outputs, rail to rail, y high for a positive input
+   * - vdd, vss
+     - supply
+     - analog supply and ground
+
+.. list-table:: ``adsm_digital``
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - pin
+     - type
+     - description
+   * - clk
+     - in
+     - 200 MHz sampling clock
+   * - rst_n
+     - in
+     - synchronous reset, active low
+   * - y
+     - in
+     - the comparator output, asynchronous to clk
+   * - data[40:0]
+     - out
+     - decimated word, registered
+   * - valid
+     - out
+     - high for one clk cycle with each new word, 20 kS/s
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - vrefh
+     -
+     - 1.2
+     -
+     - V
+   * - vrefl
+     -
+     - 0.4
+     -
+     - V
+   * - input common mode
+     -
+     - 0.8
+     -
+     - V
+   * - differential input u x 0.8 V
+     - -0.64
+     -
+     - 0.64
+     - V
+   * - input source resistance per side
+     -
+     - 1
+     -
+     - kOhm
+   * - sampling clock
+     -
+     - 200
+     -
+     - MHz
+
+The corners are tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and ff_1v98_125, with res_high_po
+and cap_mim_m3_1 at their high corner with ss and at their low corner with ff. The input range is the one
+that was simulated on transistors (u from -0.8 to +0.8, doc/transfer.rst), where the first integrator's
+outputs stay 0.42 V inside the rails.
+
+Function
+--------
+
+Charge balance at the first integrator sets D = (1 + u)/2, independent of the comparator's delay and
+of errors after the first integrator. The limit-cycle frequency at zero input is
+
+    f0 = 1/(4 (Vh R4 C2/0.8 V + tau))
+
+with tau the delay from the comparator's threshold to the DAC's switching. It falls with the input
+roughly as f/f0 = 1 - u^2. Vh depends only on vrefl and a ratio of one resistor type, so f0 follows the
+absolute spread of R4 C2 and tau.
+
+.. image:: transfer.png
+
+The sweep above is the transistor-level run of ``make transfer`` at tt_1v80_27 (doc/transfer.rst has its
+table and run). D stays within 0.00075 of (1 + u)/2 and f/f0 within 0.003 of 1 - u^2 from u = -0.8 to
++0.8.
+
+.. image:: limit_cycle.png
+
+The zero-input limit cycle at tt_1v80_27, from the u = 0 point of the same sweep. The first integrator's
+output is a triangle, the second's a parabola in each half period, and y switches where the second
+crosses the comparator's thresholds. The short spikes are the steps of the DACs, which the op-amps follow
+within their bandwidth.
+
+Characteristics
+---------------
+
+The figures come from three kinds of netlist, named in the source column:
+
+- transistors, op-amps extracted: the whole modulator with both op-amps from the extracted layout of the
+  ``opamp`` cell (capacitance only), and the comparator, DAC switches, bias and sampler flops as
+  schematics with their estimated wire capacitance.
+- op-amp extracted, layout: the op-amp's extracted netlist in its integrator with its real load.
+- schematic: a block bench with no op-amp in it.
+- model: the behavioural model, fitted at the same corner in the same run.
+
+.. include:: figures.rst
+
+Op-amp
+------
+
+.. image:: loop_gain.png
+
+The differential loop gain of the first op-amp in its integrator at tt_1v80_27, from its extracted
+layout, by Middlebrook's double injection at the op-amp's inputs. The loop gain includes the
+integrator's feedback network and the input resistors of the second integrator as load.
+
+.. image:: opamp_layout.png
+
+The op-amp is drawn by layout/opamp.py. The input pair with its cascodes, the PMOS loads and the CMFB
+pair are common-centroid rows with dummies, the CMFB sense resistors are interleaved, and the Miller
+MIM capacitors sit in one symmetric row. DRC (KLayout and Magic) and LVS (Magic and netgen) are clean in
+signoff/opamp.toml. Antenna and density rules were not run.
+
+Behavioural model
+-----------------
+
+python/drawnasync/model.py integrates the loop between comparator transitions and finds each crossing.
+The state is the voltage across each integrating capacitor and each op-amp's output. Each op-amp has a
+DC gain A0 and one pole fp, and its summing node is vo - q. The first integrator sums the input through
+R1 and -0.8 V s through R2 (s = +1 while y is high), and the second sums the first's output through R3
+and +0.8 V s through R4. The comparator switches at offset +- Vh and moves s a delay tau later. Between
+transitions the loop is linear with constant inputs, so it is solved exactly in its modal coordinates,
+with each clock period of the sampler as one step and each crossing found by bisection.
+
+The ``model`` bench fits the model at each corner from block simulations through the corner's netlist:
+
+- R1 to R4 with their DAC gates and C1, C2 from an operating point and an AC run (benches/passives.sp),
+  with the 1 kOhm input source added to R1.
+- A0 and fp of each op-amp from ``loop1`` and ``loop2``: A0 is the DC gain and fp = UGBW/A0.
+- Vh, tau and the offset from triangles at the comparator's input at the loop's slope and at half of it
+  (benches/comparator_ramps.sp). The level at which y switches on a ramp of slope S is Vh + S tau, so
+  the two slopes give both.
+- The input-referred noise of the first integrator from ``.noise`` (benches/noise.sp).
+
+It then runs the whole modulator on transistors at zero input (benches/zero_input.sp) for 3 + 8 of the
+model's periods and compares f0. The tone for the SNDR is -6 dBFS at 1 kHz. The model's y is sampled at
+each 200 MHz clock edge and decimated by the decimator's own model (python/drawnasync/decimator.py, bit
+for bit the RTL). The SNDR is read over 2000 words after the filter has filled, with a Hann window, from
+DC to 5 kHz.
+
+.. image:: model_spectrum.png
+
+The output spectrum of the model at ss_1v62_125, from ``make model-sndr CORNER=ss_1v62_125`` on the
+model, fit and decimator of commit 9b5ecfe. It gave 61.25 dB, as the CI run did.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the thermal and
+flicker noise of the front end is an estimate. ``.noise`` of the first integrator, loop closed and the
+DAC at rest, gives its input-referred noise from 10 Hz to 5 kHz. The model adds white noise of the same
+in-band power to the input, from a seeded generator. The noise density per corner is the noise_nv_rthz
+row of the model parameter table above. At the noisiest corner (ff_1v98_125, 276 nV/sqrt(Hz)) that is
+19.5 uV rms from 10 Hz to 5 kHz, 83 dB below the -6 dBFS tone, so the model's SNDR of 58.7 to 61.4 dB is
+set by the 200 MHz sampling of y and not by the front end. The estimate leaves out the noise of the DAC
+switches' timing, the comparator and the second integrator, which the first integrator's gain divides
+down in band.
+
+Sampler and decimator
+---------------------
+
+``adsm_digital`` runs on one 200 MHz clock with a synchronous reset. Two flops synchronise y, and a
+Hogenauer sinc-cubed filter decimates the sampled bit stream by 10000 to 20 kS/s. Its three integrators
+and three combs are 41 bits wide (1 + 3 log2 10000 bits), so the modulo arithmetic of the integrators
+never loses a word. Each integrator and each comb is built in three parts of 14, 14 and 13 bits with a
+registered carry or borrow between them, and the three combs take one subtraction per clock after the
+decimation instant, so no path holds more than one 14-bit adder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - property
+     - value
+   * - output word
+     - data[40:0], unsigned, the sum of the last 3 x 10000 - 2 sampled bits weighted by the sinc-cubed
+       response, 10000^3 for a y that stays high
+   * - input in full scale
+     - u = 2 data/10000^3 - 1
+   * - word m covers
+     - y sampled up to clock m x 10000 - 5 after reset (two sampler flops and three integrators)
+   * - valid
+     - one clock, 5 clocks after the decimation instant m x 10000
+   * - first good word
+     - the third after reset, once the combs' delays hold real totals
+   * - reset
+     - synchronous, active low; data and valid are 0 on the clock after it
+
+python/drawnasync/decimator.py models the sampler and decimator bit for bit and clock for clock, and
+the behavioural model uses it for the SNDR. The ``decimator`` bench compares the RTL in Icarus with it
+over 40 words of a bit stream from the behavioural model (tests/cases/, written by
+python/drawnasync/vectors.py), and a second testbench counts unknown bits on data and valid after
+reset. The ``flow`` bench takes the RTL through the stock OpenROAD flow on sky130hd with the
+ss_100C_1v60 and ff_n40C_1v95 libraries, then times each corner alone on the routed netlist and its
+extracted parasitics with a 5 % derate. y has a 1 ns bound to the first sampler flop in place of a
+setup check, because it is asynchronous to clk.
+
+Area
+----
+
+The drawn op-amp measures 9393.7 um² (signoff/opamp.toml in the same CI run). The sampler and decimator
+take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted, in the ``flow`` bench's routed
+block. The comparator, DAC switches, bias and
+the integrators' passives are not drawn yet. Their MIM capacitors alone take 30 plates of
+28.13 um x 28.13 um (23 700 um²) and their resistors 166 units of 0.69 um x 20.12 um (2 300 um² of
+poly), so the analog part will exceed 2 x 9393.7 + 23 700 + 2 300 = 44 800 um².
+
+Open items
+----------
+
+signoff/pending lists every figure and part of the specification that is not met or not built, and CI
+prints it.

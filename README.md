@@ -44,10 +44,11 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 ## Results
 
 The figures below were printed by the `signoff run` of both configurations in signoff/ in one CI run
-(`.ci/run` on a clean clone of commit 1c2a187, whose circuits, layout script and benches this revision
-keeps), and are in build/signoff/drawnasync/spec/ and build/signoff/opamp/. Both op-amps are the
-extracted layout in every figure. The comparator, DAC switches, bias and sampler flops are schematics.
-The worst value over the corners named is given, with the corner where it occurs.
+(`.ci/run` on a clean clone of commit 9b5ecfe), in build/signoff/drawnasync/ and build/signoff/opamp/.
+Both ended SIGNOFF PASS. Both op-amps are the extracted layout in every transistor-level figure. The
+comparator, DAC switches, bias and sampler flops are schematics. The worst value over the corners named
+is given, with the corner where it occurs. doc/datasheet.rst has every row with its min, typical and
+max, written from the same run by `make datasheet`.
 
 | figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
@@ -55,7 +56,7 @@ The worst value over the corners named is given, with the corner where it occurs
 | duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7490 (ff_1v98_125) to 0.7498 | all five | `top`, extracted op-amps |
 | duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2502 to 0.2510 (ff_1v98_125) | all five | `top`, extracted op-amps |
 | zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00014 (tt_1v80_27) | all five | `top`, extracted op-amps |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0052 (ss_1v62_m40), 0.0050 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, extracted op-amps |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0052 (ss_1v62_m40) | ss_1v62_m40, ss_1v62_125 | `mismatch`, extracted op-amps |
 | analog supply power, zero input | at most 2.6 mW | 0.698 mW | tt_1v80_27 | `top`, extracted op-amps |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 71.8 dB | ss_1v62_125 | `loop1`, extracted (both configurations) |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 20.6 MHz | ss_1v62_125 | `loop1`, extracted |
@@ -67,8 +68,19 @@ The worst value over the corners named is given, with the corner where it occurs
 | comparator delay at 0.5 V/us | 1 to 40 ns | 7.4 to 12.4 ns (ss_1v62_m40) | all five | `comparator`, schematic |
 | DAC switch on-resistance | at most 2 kOhm | 1.40 kOhm (ss_1v62_m40) | all five | `comparator`, schematic |
 | f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.751 to 0.752 | all five | `top`, extracted op-amps |
+| model f0 against the transistors' | at most 5 % | 0.93 % (ss_1v62_125), 0.65 % at tt | all five | `model`, model fitted at the corner |
+| model f0 | 0.6 to 1.5 MHz | 0.752 (ss_1v62_125) to 1.333 (ff_1v98_m40) MHz | all five | `model` |
+| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.25 dB (ss_1v62_125), 61.42 dB (ss_1v62_m40) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
+| decimator words differing from the model's | 0 | 0 of 40 | tt_1v80_27 | `decimator`, RTL in Icarus |
+| unknown output bits after reset | 0 | 0 | tt_1v80_27 | `decimator`, RTL in Icarus |
+| setup and hold slack, slow corner (ss_100C_1v60, 5 % derate) | at least 0 ns | 0.123 ns, 0.579 ns | flow corners | `flow`, routed |
+| setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 0.734 ns, 0.255 ns | flow corners | `flow`, routed |
+| routed DRC violations | 0 | 0 (2891 cells) | | `flow`, routed |
 | op-amp area | reported | 9394 um² (157 x 60 um) | | `signoff run signoff/opamp.toml`, layout |
-| model agreement, SNDR, decimator and flow rows | see signoff/drawnasync.limits.toml | not built yet | | listed in signoff/pending |
+
+The model's SNDR at the ff corners, which no row judges, is 58.7 to 58.9 dB, because f0 is higher there.
+`make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on transistors. D stayed within
+0.00075 of (1 + u)/2 and f/f0 within 0.003 of 1 - u^2 (doc/transfer.rst).
 
 The `loop1`, `loop2` and `comparator` benches take their bias current from the bias cell at each corner,
 so their figures follow the 6 to 13 uA that it delivers there. The `top` and `mismatch` benches start
@@ -136,11 +148,14 @@ for `make model-sndr`, `make plots` and `make transfer`'s plot, which CI does no
 The project needs the machine's `signoff` command, which judges every bench against the locked limits
 (signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml, and signoff/opamp.limits.toml,
 included by signoff/opamp.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list of open items, signoff/pending, which CI prints. That
-list also holds the parts of the specification that are not built yet: the behavioural model, the
-sampler and decimator logic with its flow, the datasheet, and the planted faults in the comparator and
-the decimator. In CI's run, signoff/drawnasync.toml ends SIGNOFF OPEN with only those items failing and
-signoff/opamp.toml ends SIGNOFF PASS.
+means that everything that failed is on the list of open items, signoff/pending, which CI prints. In the
+CI run above both configurations ended SIGNOFF PASS, and signoff/pending holds no row.
+
+The `model`, `decimator` and `flow` benches are commands of the project's own. signoff takes their
+figures as printed. `model` runs its block decks and the short transistor transient through the corner's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so its figures come from simulations at the same corner in the
+same run. `flow` runs the stock flow on up to four cores, because signoff sets OMP_NUM_THREADS=1, which
+nproc follows.
 
 | planted fault | patch | caught by |
 |---|---|---|
@@ -150,14 +165,19 @@ signoff/opamp.toml ends SIGNOFF PASS.
 | comparator's hysteresis feedback level taken from vrefh in place of vrefl (Vh near 130 mV) | tests/faults/comparator_level.patch | row `comparator_hysteresis` (`comparator` bench), and row `model_limit_cycle`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench) |
 | registered carry between the decimator's integrator parts dropped | tests/faults/decimator_carry.patch | row `decimator_bench` (`decimator` bench) |
 
-CI (`.ci/run`) installs numpy, pytest and klayout in build/venv and runs `make test`. It needs ngspice,
-signoff, Magic, netgen, KLayout and the sky130A kit under PDK_ROOT, which no registry serves, and stops
-at once if one is missing. `make test` took 967 s in the CI run above on an 8-core machine.
+CI (`.ci/run`) installs numpy, numba, pytest and klayout in build/venv and runs `make test`. It needs
+ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts
+under FLOW_HOME and the sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is
+missing. `make test` took 1394 s in the CI run above on an 8-core machine (1072 s for the benches of
+signoff/drawnasync.toml, the flow among them, and 301 s for its planted faults).
 
 ## Documents
 
 | document | content |
 |---|---|
+| doc/datasheet.rst | the reference manual: pins, operating conditions, every figure over the corners with its source and run, the model, the decimator, the noise estimate, area and plots |
+| doc/figures.rst | the datasheet's tables, generated by `make datasheet` from one CI run |
+| doc/transfer.rst | the transistor-level sweep of u from -0.8 to +0.8 at tt_1v80_27 |
 | doc/design_review.rst | failing cases found in the plan and in the first landing, their fixes and the runs that cover them |
 | doc/crossings.rst | the crossing corners and every figure there |
 | doc/failures/ | one note a design failure, with its cause and fix |
