@@ -1,8 +1,13 @@
 CONFIG := signoff/drawnasync.toml
 CORNER ?= tt_1v80_27
 SEEDS ?= 30
-PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the Python packages live in build/venv, made on first use, and its python3 comes first on PATH
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PACKAGES := numpy numba pytest klayout matplotlib
 
 CROSSINGS := ss_1v62_m40 ff_1v62_125 ss_rclow_1v62_m40 ss_rclow_1v62_125 ff_rchigh_1v98_m40 ff_rchigh_1v98_125
 CROSSING_BENCHES := loop1 loop2 comparator startup top
@@ -13,7 +18,7 @@ POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 # every configuration runs, then the target fails if any did
@@ -29,23 +34,23 @@ mc: layout
 loop: layout
 	signoff sim $(CONFIG) loop1 loop2 --corner $(CORNER)
 
-startup:
+startup: $(VENV)/ready
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-comparator:
+comparator: $(VENV)/ready
 	signoff sim $(CONFIG) comparator --corner $(CORNER)
 
-decimator:
+decimator: $(VENV)/ready
 	signoff sim $(CONFIG) decimator --corner tt_1v80_27
 
-flow:
+flow: $(VENV)/ready
 	signoff sim $(CONFIG) flow --corner tt_1v80_27
 
-vectors:
+vectors: $(VENV)/ready
 	PYTHONPATH=python $(PYTHON) -m drawnasync.vectors
 
 # the datasheet's tables from the signoff runs in build/signoff, RUN names that run
-datasheet:
+datasheet: $(VENV)/ready
 	@test -n "$(RUN)" || { echo "make datasheet RUN='...' names the run that made build/signoff" >&2; exit 1; }
 	PYTHONPATH=python $(PYTHON) -m drawnasync.datasheet "$(RUN)" > doc/figures.rst.new
 	mv doc/figures.rst.new doc/figures.rst
@@ -72,7 +77,7 @@ build/transfer/%.log: FORCE layout
 	@start=$$(date +%s); signoff sim plots/drawnasync.toml transfer --corner tt_1v80_27 -j 1 -D run=u$* --at uin=$(subst m,-,$(subst p,,$*)) > $@ 2>&1; echo "wall time: $$(( $$(date +%s) - start )) s" >> $@
 	@grep -E "^transfer |^wall time" $@ || true
 
-plots: build/plots/bode1.log
+plots: build/plots/bode1.log $(VENV)/ready
 	PYTHONPATH=python $(PYTHON) -m drawnasync.plots
 
 build/plots/bode1.log: FORCE layout
@@ -81,8 +86,10 @@ build/plots/bode1.log: FORCE layout
 
 FORCE:
 
-layout:
-	$(PYTHON) layout/opamp.py
+LAYOUTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
+
+layout: $(VENV)/ready
+	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 extract: layout
 	signoff extract signoff/opamp.toml opamp
@@ -93,6 +100,11 @@ model-sndr: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	PYTHONPATH=python $(PYTHON) -m drawnasync.spectrum build/signoff/drawnasync.sim.model/spec/model/$(CORNER)/model_spectrum.npz \
 		build/model_spectrum_$(CORNER).png "model at $(CORNER), -6 dBFS 1 kHz"
+
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir $(PACKAGES)
+	touch $@
 
 clean:
 	rm -rf build
