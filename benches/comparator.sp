@@ -16,7 +16,7 @@ vvg vg 0 {vcm}
 * the bias cell of this corner on its own supply, the op-amp outputs into their diodes
 vsupb supb 0 {vdd}
 rsupb supb vddb 1
-xbias vrefh vrefl ibias_op1 ibias_op2 ibias vcm_bias vddb 0 bias
+xbias vrefh vrefl ibias_op1 ibias_op2 ibias vcm_bias vddb vddb 0 bias
 xdiode1 ibias_op1 ibias_op1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode2 ibias_op2 ibias_op2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvcm vcm_bias 0 100f

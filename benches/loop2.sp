@@ -19,7 +19,7 @@ vrefl_src refl_src 0 {vrefl}
 rrefl refl_src vrefl 10
 
 * the bias cell of this corner, its other outputs into the diodes that they feed
-xbias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm vdd 0 bias
+xbias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm vdd vdd 0 bias
 vsense ibias_op2 ibias 0
 xdiode ibias_op1 ibias_op1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

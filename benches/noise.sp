@@ -9,7 +9,7 @@ vrefh_src refh_src 0 {vrefh}
 rrefh refh_src vrefh 10
 vrefl_src refl_src 0 {vrefl}
 rrefl refl_src vrefl 10
-xbias vrefh vrefl ibias1 ibias_op2 ibias_cmp vcm vdd 0 bias
+xbias vrefh vrefl ibias1 ibias_op2 ibias_cmp vcm vdd vdd 0 bias
 xdiode2 ibias_op2 ibias_op2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiodec ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

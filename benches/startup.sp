@@ -16,7 +16,9 @@ rrefh refh vrefh 10
 vrefl_src refl 0 {vrefl}
 rrefl refl vrefl 10
 
-xbias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm vdd_ip 0 bias
+* the start-up latch's own supply pin, sensed
+vstart vdd_ip vdd_start 0
+xbias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm vdd_ip vdd_start 0 bias
 
 * receiving diodes of the op-amps and the comparator
 vsense ibias_op1 load_op1 0
@@ -26,9 +28,6 @@ xload_cmp ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.5
 cload_vcm vcm 0 100f
 
 .control
-* start-up devices m8, m10 and m12 of bias are read by name
-save all @m.xbias.xm8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm10.msky130_fd_pr__pfet_01v8[id] @m.xbias.xm12.msky130_fd_pr__pfet_01v8[id]
-
 * running current at full supply
 op
 let irun = abs(i(vsense))
@@ -47,7 +46,7 @@ let outside = (abs(ib - $irun) gt 0.05*$irun) * (time ge tfast)
 let late = vecmax(time * outside) - tfast
 let settle = 1e6*(late + abs(late))/2
 set settle_fast = "$&settle"
-let istart = abs(@m.xbias.xm8.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xm10.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xm12.msky130_fd_pr__pfet_01v8[id])
+let istart = abs(i(vstart))
 let last = length(time) - 1
 let leak = istart[last]
 set leak_fast = "$&leak"
@@ -55,7 +54,6 @@ set leak_fast = "$&leak"
 * slow ramp
 alterparam tramp=$&tslow
 reset
-save all @m.xbias.xm8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xm10.msky130_fd_pr__pfet_01v8[id] @m.xbias.xm12.msky130_fd_pr__pfet_01v8[id]
 let tstop = tslow + thold
 tran 1u $&tstop 0 20n
 let ib = abs(i(vsense))
@@ -63,7 +61,7 @@ let outside = (abs(ib - $irun) gt 0.05*$irun) * (time ge tslow)
 let late = vecmax(time * outside) - tslow
 let settle = 1e6*(late + abs(late))/2
 set settle_slow = "$&settle"
-let istart = abs(@m.xbias.xm8.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbias.xm10.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xm12.msky130_fd_pr__pfet_01v8[id])
+let istart = abs(i(vstart))
 let last = length(time) - 1
 let leak = istart[last]
 set leak_slow = "$&leak"

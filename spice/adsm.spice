@@ -1,7 +1,7 @@
 .subckt adsm vinp vinn vrefh vrefl y yb vdd vss
 
 * bias and common-mode reference
-xbias vrefh vrefl ibias1 ibias2 ibiasc vcm vdd vss bias
+xbias vrefh vrefl ibias1 ibias2 ibiasc vcm vdd vdd vss bias
 
 * loop filter
 xint1 vinp vinn dac1p dac1n out1p out1n vcm ibias1 vdd vss integrator1

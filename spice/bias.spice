@@ -1,4 +1,4 @@
-.subckt bias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vss
+.subckt bias vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vdd_start vss
 
 * beta multiplier core
 * a regular pfet_01v8 of this size needs about 1.3 v of vsg at 10 ua, which leaves no room
@@ -15,13 +15,15 @@ xm6 ibias_op2 p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=
 xm7 ibias_cmp p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 with m4
 
 * start-up latch
+* its sources are on vdd_start, a pin of its own that the level above joins to vdd, so a bench can
+* read the latch's current on an extracted cell. the n-well stays on vdd.
 * the latch powers up with t low, so m12 injects into n1. once the core carries current,
 * m11 pulls s low and m8 pulls t high, which turns m10, m12 and m9 off and leaves no static current.
-xm8 t p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 core sense
+xm8 t p vdd_start vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 core sense
 xm9 t s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak hold of t
-xm10 s t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, loses to m11
+xm10 s t vdd_start vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, loses to m11
 xm11 s n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of m1
-xm12 n1 t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injector, a few ua
+xm12 n1 t vdd_start vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ injector, a few ua
 
 * power-up state of the latch
 * a fast supply ramp couples t up through the gates of m10 and m12 and can leave the latch
