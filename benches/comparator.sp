@@ -1,5 +1,9 @@
 * comparator with its dac and sampler load
 
+.include spice/comparator.spice
+.include spice/dac_switch.spice
+.include spice/bias.spice
+
 .csparam vddc={vdd}
 
 * supplies and references
