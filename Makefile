@@ -21,9 +21,21 @@ test: pytest signoff
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
-# every configuration runs, then the target fails if any did
+# every configuration runs at once, each into its own log, then the target fails if any did
+# the modulator's configuration takes the cores that the small ones leave
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; cores=$$(nproc --all); \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); jobs=1; \
+		[ $$name = drawnasync ] && jobs=$$(( cores > 4 ? cores - 2 : 2 )); \
+		( start=$$(date +%s); signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
+		  echo "$$config: exit $$?, wall time $$(( $$(date +%s) - start )) s" > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		cat build/logs/$$name.status 2>/dev/null || echo "$$config: no exit status"; \
+		grep -q ": exit 0," build/logs/$$name.status 2>/dev/null || status=1; \
+	done; exit $$status
 
 sim: layout
 	signoff sim $(CONFIG) top --corner $(CORNER)
@@ -91,9 +103,23 @@ LAYOUTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
 layout: $(VENV)/ready
 	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
-extract: layout
-	signoff extract signoff/opamp.toml opamp
-	signoff sim signoff/opamp.toml loop1 --corner $(CORNER)
+# drawn cells: the configuration that signs each off, its shortest bench and its matched net pairs
+DRAWN := opamp comparator dac_switch bias
+BENCH_opamp := loop1
+BENCH_comparator := comparator
+BENCH_dac_switch := comparator
+BENCH_bias := startup
+PAIRS_opamp := inp/inn s1/s2 d1/d2 zp/zn outp/outn
+PAIRS_comparator := inp/inn gp/gn outa/outb fbp/fbn y/yb
+PAIRS_dac_switch := outp/outn y/yb
+PAIRS_bias := ibias_op1/ibias_op2 ibias_op1/ibias_cmp
+
+extract: $(DRAWN:%=extract-%)
+
+extract-%: layout
+	signoff extract signoff/$*.toml $*
+	PYTHONPATH=python $(PYTHON) -m drawnasync.wiring build/extracted/$*.spice $(PAIRS_$*)
+	signoff sim signoff/$*.toml $(BENCH_$*) --corner $(CORNER)
 
 # the model bench at one corner, then its output spectrum as a picture
 model-sndr: layout

@@ -4,18 +4,19 @@ drawnasync mismatch: zero-input duty cycle of one mismatch sample
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* u = 0 after a 100 ns nudge that starts the limit cycle, as in the top bench
-vinp_src sp 0 pwl(0 {vcm} 10n {vcm+0.01} 110n {vcm+0.01} 120n {vcm})
-vinn_src sn 0 pwl(0 {vcm} 10n {vcm-0.01} 110n {vcm-0.01} 120n {vcm})
+* u = 0, the input's common mode ramping with the supply
+vinp_src sp 0 pwl(0 0 {tramp} {vcm})
+vinn_src sn 0 pwl(0 0 {tramp} {vcm})
 
 * clock held low, so the flop loads y without switching
 vclock clk_src 0 0
 
+* 8 periods are read after the 20 us start-up bound, 33 us leaves room for f0 down to 0.7 mhz
 .control
 set wr_singlescale
 set wr_vecnames
 save v(y)
-tran 2n 18u
+tran 2n 33u uic
 wrdata mismatch.dat v(y)
 quit
 .endc

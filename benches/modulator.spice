@@ -1,11 +1,13 @@
-* supplies and references
-vanalog vdd_src 0 {vdd}
+* supplies and references ramp up together from 0 v, as on the chip, so no pin sits above an
+* unpowered well. the benches start with uic from this ramp and never solve an operating point.
+.param tramp=1u
+vanalog vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 1
-vdigital vdig_src 0 {vdd}
+vdigital vdig_src 0 pwl(0 0 {tramp} {vdd})
 rvdig vdig_src vdig 1
-vrefh_src refh_src 0 {vrefh}
+vrefh_src refh_src 0 pwl(0 0 {tramp} {vrefh})
 rrefh refh_src vrefh 10
-vrefl_src refl_src 0 {vrefl}
+vrefl_src refl_src 0 pwl(0 0 {tramp} {vrefl})
 rrefl refl_src vrefl 10
 
 * input through the source's own resistance

@@ -4,12 +4,12 @@ drawnasync transfer: whole modulator at one input u
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* the limit cycle starts at u = 0 with the nudge of the top bench, and the input steps to uin at 0.5 us.
+* the loop starts at u = 0 from the supply ramp, and the input steps to uin at the 20 us start-up bound.
 * the step gets 12 us to settle (about 8 time constants at tt), then the window that is read holds
 * about 12 periods at f/f0 = 1 - u^2.
-.param uin=0 tstep=0.5u tedge=10n tsettle=12u
-vinp_src sp 0 pwl(0 {vcm} 10n {vcm+0.01} 110n {vcm+0.01} 120n {vcm} {tstep} {vcm} {tstep+tedge} {vcm+0.4*uin})
-vinn_src sn 0 pwl(0 {vcm} 10n {vcm-0.01} 110n {vcm-0.01} 120n {vcm} {tstep} {vcm} {tstep+tedge} {vcm-0.4*uin})
+.param uin=0 tstep=20u tedge=10n tsettle=12u
+vinp_src sp 0 pwl(0 0 {tramp} {vcm} {tstep} {vcm} {tstep+tedge} {vcm+0.4*uin})
+vinn_src sn 0 pwl(0 0 {tramp} {vcm} {tstep} {vcm} {tstep+tedge} {vcm-0.4*uin})
 
 * clock held low, so the flop loads y without switching
 vclock clk_src 0 0
@@ -20,7 +20,7 @@ vclock clk_src 0 0
 set wr_singlescale
 set wr_vecnames
 save v(y) v(sp) v(sn) v(xadsm.out1p) v(xadsm.out1n) v(xadsm.out2p) v(xadsm.out2n)
-tran 2n $&tstop
+tran 2n $&tstop uic
 let u = (v(sp)-v(sn))/0.8
 wrdata transfer.dat v(y) u v(xadsm.out1p) v(xadsm.out1n) v(xadsm.out2p) v(xadsm.out2n)
 quit

@@ -4,9 +4,9 @@ drawnasync zero input: the transistors' limit cycle for the model, as long as th
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* u = 0 after a 100 ns nudge that starts the limit cycle, as in the top bench
-vinp_src sp 0 pwl(0 {vcm} 10n {vcm+0.01} 110n {vcm+0.01} 120n {vcm})
-vinn_src sn 0 pwl(0 {vcm} 10n {vcm-0.01} 110n {vcm-0.01} 120n {vcm})
+* u = 0 from the supply ramp, as in the mismatch bench
+vinp_src sp 0 pwl(0 0 {tramp} {vcm})
+vinn_src sn 0 pwl(0 0 {tramp} {vcm})
 
 * clock held low, so the flop loads y without switching
 vclock clk_src 0 0
@@ -17,7 +17,7 @@ vclock clk_src 0 0
 set wr_singlescale
 set wr_vecnames
 save v(y)
-tran 2n $&tstop
+tran 2n $&tstop uic
 wrdata zero_input.dat v(y)
 quit
 .endc

@@ -58,12 +58,14 @@ MIM = {
 # Each island is one diffusion: the net at its left end, then its fingers from left to right.
 # Input pair and cascodes: one row d1 [1c 1 | 2 2c | 2c 2 | 1 1c] d1, common centroid (ABBA) with
 # lvt dummies on both sides, so the stacked input and cascode fingers share their gradients.
-# PMOS loads xm3a/xm4a: ABBA with dummies; xm3b/xm4b: mirrored pair sharing its vdd source.
+# PMOS loads xm3a/xm4a: d2 [4a 3a | 3a 4a] d2, common centroid with dummies, the mirror of the input
+# row, so d1 and d2 each get three diffusion contacts and the same number of drops.
+# xm3b/xm4b: mirrored pair sharing its vdd source.
 # CMFB pair xmc1/xmc2: ABBA with dummies. xm8/xm9 and xm6/xm7 sit symmetrically about the pairs,
 # and the PMOS row is shifted to put the loads over the input pair.
 # Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
 INPUT = ["xm1c", "xm1", "xm2", "xm2c", "xm2c", "xm2", "xm1", "xm1c"]
-LOADS = ["xm3a", "xm4a", "xm4a", "xm3a"]
+LOADS = ["xm4a", "xm3a", "xm3a", "xm4a"]
 NMOS_ROW = [
     ("ibias", ["xmb0", "xmb1"]),
     ("nbias", ["xmb4", "xmc5", "xmc5"]),
@@ -84,7 +86,7 @@ PMOS_ROW = [
     ("d1", ["xm3b", "xm4b"]),
     ("vdd", ["xm6"] * 4),
     ("vdd", ["dummy_p12"]),
-    ("d1", LOADS),
+    ("d2", LOADS),
     ("vdd", ["dummy_p12"]),
     ("vdd", ["xm7"] * 4),
 ]
@@ -97,9 +99,11 @@ MIM_ROW = ["xcsp", "xccp", "xccn", "xcsn"]
 
 # routing channel between the rows: one met2 track for each group of nets, from the bottom up
 # Drops from below (NMOS, resistors) are met1 and drops from above (PMOS, MIMs) are met3, so they never meet.
+# The nets of each pair sit on neighbouring tracks between neighbours of the same kind (d1 and d2
+# between ctrl and ctrlg, zp and zn with no neighbour over their length), so they carry the same wiring.
 TRACKS = [
-    ["ibias", "s1", "vq"], ["ctail", "s2", "zp"], ["cdump", "inp", "sp5"], ["vcm", "inn", "zn"], ["tail"],
-    ["nbias"], ["cms"], ["pbias"], ["ctrl"], ["ctrlg"], ["vbc"], ["d1"], ["d2"], ["outp"], ["outn"],
+    ["ibias", "s1", "vq"], ["ctail", "s2"], ["cdump", "zp"], ["vcm", "inp", "zn"], ["inn"], ["tail"],
+    ["nbias", "sp5"], ["cms"], ["pbias"], ["vbc"], ["ctrl"], ["d1"], ["d2"], ["ctrlg"], ["outp"], ["outn"],
 ]
 PROBES = ["ctrl", "ctrlg", "tail"]
 
@@ -154,7 +158,11 @@ cell.plate_vias(plates["xccn"])
 cell.plate_vias(plates["xcsn"])
 
 # drops onto the tracks
-track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y)
+# s2 and zn have shorter runs than s1 and zp, so their tracks are drawn as long as their partners'.
+ends = {net: (min(x for name, x, _, _ in cell.drops if name == net), max(x for name, x, _, _ in cell.drops if name == net))
+        for net in ("s1", "zp", "zn")}
+reach = {"s2": ends["s1"], "zn": (ends["zn"][1] - (ends["zp"][1] - ends["zp"][0]), ends["zn"][1])}
+track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y, reach)
 
 # labels
 for net in ["inp", "inn", "outp", "outn", "vcm", "ibias"] + PROBES:

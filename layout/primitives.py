@@ -133,6 +133,37 @@ class Canvas:
                 self.drops.append((gate, x0 + length // 2, pad, style))
         return right
 
+    def short_finger(self, x, edge, facing, start, name, supply, rail, style):
+        """One device with a gate too short for gate_head, as a diffusion of its own from x; returns its right end.
+
+        The gate rises past the diffusion edge and runs on poly under the right-hand drop to a contact
+        430 nm beyond the diffusion, in the gap before the next island, so the pad clears both drops.
+        """
+        _, width, length, drain, gate, source = self.mos[name]
+        width, length = nm(width), nm(length)
+        back = edge - facing * width
+        right = x + 2 * SD + length
+        self.box("diff", x, edge, right, back)
+        low, high = min(edge, back), max(edge, back)
+        for centre, net in ((x + SD // 2, start), (right - SD // 2, source if start == drain else drain)):
+            self.contact_column(centre, low, high)
+            if net == supply:
+                self.box("met1", centre - 130, (low + high) // 2, centre + 130, rail)
+            else:
+                self.drops.append((net, centre, (low + high) // 2, style))
+
+        pad = right + 430
+        self.box("poly", x + SD, back - facing * 150, x + SD + length, edge + facing * 400)
+        self.box("poly", x + SD, edge + facing * 200, pad, edge + facing * 400)
+        self.box("poly", pad - 165, edge + facing * 200, pad + 165, edge + facing * 570)
+        self.box("licon", pad - 85, edge + facing * 300, pad + 85, edge + facing * 470)
+        self.box("li", pad - 85, edge + facing * 220, pad + 85, edge + facing * 550)
+        self.box("mcon", pad - 85, edge + facing * 300, pad + 85, edge + facing * 470)
+        self.box("met1", pad - 130, edge + facing * 240, pad + 130, edge + facing * 530)
+        self.box("npc", pad - 185, edge + facing * 200, pad + 185, edge + facing * 570)
+        self.drops.append((gate, pad, edge + facing * 240, style))
+        return right
+
     def island_length(self, fingers):
         return SD + len(fingers) * (nm(self.mos[fingers[0]][2]) + SD)
 
@@ -161,13 +192,15 @@ class Canvas:
 
     # resistors
 
-    def stripes(self, names, x, top_y, pitch, floor):
-        """A res_high_po_0p35 array from x with its poly tops at top_y; dummies are tied to the ring at floor.
+    def stripes(self, names, x, top_y, pitch, floor, width=350):
+        """A res_high_po array from x with its poly tops at top_y; dummies are tied to the ring at floor.
 
         Each named resistor is drawn as its count of stripes in series. Ends of neighbouring stripes on
         one net are joined on li; the other ends become met1 drops at the array's top edge.
+        width is the poly width in nm: 350 for res_high_po_0p35, 1410 for res_high_po_1p41.
         Returns the last stripe's centre.
         """
+        half, slots = width // 2, max(1, (width + 10) // 360)
         heads = []
         for name in names:
             upper, lower, length, count = self.res[name]
@@ -179,23 +212,25 @@ class Canvas:
 
         bottom = min(top_y - 4160 - body for _, body, _, _ in heads)
         for n, (centre, body, upper, lower) in enumerate(heads):
-            self.box("poly", centre - 175, top_y, centre + 175, top_y - 4160 - body)
-            self.box("polyres", centre - 175, top_y - 2080, centre + 175, top_y - 2080 - body)
+            self.box("poly", centre - half, top_y, centre + half, top_y - 4160 - body)
+            self.box("polyres", centre - half, top_y - 2080, centre + half, top_y - 2080 - body)
             for end, low, high, net in ((2, top_y - 2080, top_y - 80, upper),
                                         (3, top_y - 4080 - body, top_y - 2080 - body, lower)):
-                self.box("licon", centre - 95, low, centre + 95, high)
-                self.box("li", centre - 175, low - 80, centre + 175, high + 80)
+                for slot in range(slots):
+                    offset = (2 * slot - slots + 1) * 180
+                    self.box("licon", centre + offset - 95, low, centre + offset + 95, high)
+                self.box("li", centre - half, low - 80, centre + half, high + 80)
                 joined = [other for other in (n - 1, n + 1) if 0 <= other < len(heads) and heads[other][end] == net]
                 for other in joined:
                     self.box("li", centre, low - 80, heads[other][0], high + 80)
                 if net == "vss":
                     if end == 2:
-                        self.box("li", centre - 175, high, centre + 175, top_y + 1000)
+                        self.box("li", centre - half, high, centre + half, top_y + 1000)
                     else:
-                        self.box("li", centre - 175, low, centre + 175, floor)
+                        self.box("li", centre - half, low, centre + half, floor)
                 elif not joined:
-                    self.cuts("mcon", centre - 85, low + 100, centre + 85, high - 100, 170, 190)
-                    self.box("met1", centre - 130, low + 40, centre + 130, high - 40)
+                    self.cuts("mcon", centre - half + 90, low + 100, centre + half - 90, high - 100, 170, 190)
+                    self.box("met1", centre - half + 45, low + 40, centre + half - 45, high - 40)
                     if end == 2:
                         self.drops.append((net, centre, high - 40, "met1"))
                     else:
@@ -208,7 +243,7 @@ class Canvas:
 
         first, last = heads[0][0], heads[-1][0]
         for layer, grow_x, grow_y in (("rpm", 635, 200), ("psdm", 635, 200), ("npc", 270, 95)):
-            self.box(layer, first - grow_x, top_y + grow_y, last + grow_x, bottom - grow_y)
+            self.box(layer, first - grow_x - half + 175, top_y + grow_y, last + grow_x + half - 175, bottom - grow_y)
         return last
 
     def array_depth(self, names):
@@ -241,11 +276,13 @@ class Canvas:
 
     # routing
 
-    def channel(self, tracks, base, pitch, stack_y=None):
+    def channel(self, tracks, base, pitch, stack_y=None, reach=None):
         """Every drop onto its net's met2 track; tracks are groups of nets from the bottom up.
 
         Drops of style met1 come from below, stack (met1 to met3 at stack_y) and met3 from above, so
-        the two directions never meet. Returns each net's track y and its span in x.
+        the two directions never meet. reach gives a net's track a span of at least (x0, x1), so that
+        the two nets of a matched pair can carry tracks of equal length. Returns each net's track y
+        and its span in x.
         """
         track_y = {net: base + k * pitch for k, group in enumerate(tracks) for net in group}
         spans = {}
@@ -266,6 +303,8 @@ class Canvas:
                 self.via("via2", x, level, ["met3"])
             low, high = spans.get(net, (x, x))
             spans[net] = min(low, x), max(high, x)
+        for net, (x0, x1) in (reach or {}).items():
+            spans[net] = min(spans[net][0], x0), max(spans[net][1], x1)
         for group in tracks:
             ends = sorted(spans[net] for net in group)
             assert all(left[1] + 1200 < right[0] for left, right in zip(ends, ends[1:])), f"track {group} overlaps"

@@ -62,34 +62,4 @@ xi3p y sn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xi4n yb sp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the dac gates
 xi4p yb sp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire loads
-cw_gp gp vss 5f
-cw_gn gn vss 5f
-cw_fbp fbp vss 5f
-cw_fbn fbn vss 5f
-cw_tail tail vss 5f
-cw_outa outa vss 5f
-cw_outb outb vss 5f
-cw_mir mir vss 5f
-cw_out out vss 5f
-cw_sp sp vss 5f
-cw_sn sn vss 5f
-cw_ibias ibias vss 5f
-cw_pb pb vss 5f
-cw_nb nb vss 5f
-cw_fp1 fp1 vss 2f
-cw_fp2 fp2 vss 2f
-cw_fp3 fp3 vss 2f
-cw_fp4 fp4 vss 2f
-cw_fp5 fp5 vss 2f
-cw_fp6 fp6 vss 2f
-cw_fp7 fp7 vss 2f
-cw_fn1 fn1 vss 2f
-cw_fn2 fn2 vss 2f
-cw_fn3 fn3 vss 2f
-cw_fn4 fn4 vss 2f
-cw_fn5 fn5 vss 2f
-cw_fn6 fn6 vss 2f
-cw_fn7 fn7 vss 2f
-
 .ends comparator

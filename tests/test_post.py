@@ -26,7 +26,7 @@ def save(path, columns, names):
 
 
 def test_top_figures(tmp_path):
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
     figures = post.top(tmp_path, VDD)
     assert figures["f0_mhz"] == pytest.approx(1.0, rel=2e-3)
     assert figures["duty_p05"] == pytest.approx(0.75, abs=2e-3)
@@ -36,7 +36,7 @@ def test_top_figures(tmp_path):
 
 
 def test_top_keeps_plus_and_minus_apart(tmp_path):
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (-0.5, 0.7e6, 0.3, 12e-6), (0.5, 0.8e6, 0.8, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 28.5e-6), (-0.5, 0.7e6, 0.3, 12e-6), (0.5, 0.8e6, 0.8, 12e-6)]), ["time", "v(y)", "u"])
     figures = post.top(tmp_path, VDD)
     assert figures["duty_p05"] == pytest.approx(0.8, abs=2e-3)
     assert figures["duty_m05"] == pytest.approx(0.3, abs=2e-3)
@@ -44,7 +44,7 @@ def test_top_keeps_plus_and_minus_apart(tmp_path):
 
 @pytest.mark.parametrize("duty", [0.503, 0.497])
 def test_top_zero_input_error(tmp_path, duty):
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, duty, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, duty, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
     figures = post.top(tmp_path, VDD)
     assert figures["duty_zero"] == pytest.approx(duty, abs=2e-4)
     assert figures["duty_zero_error"] == pytest.approx(0.003, abs=2e-4)
@@ -52,7 +52,7 @@ def test_top_zero_input_error(tmp_path, duty):
 
 def test_top_zero_input_error_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
     lines = (tmp_path / "top.dat").read_text().splitlines()
     lines[len(lines) // 2] = lines[len(lines) // 2].split()[0]
     (tmp_path / "top.dat").write_text("\n".join(lines) + "\n")
@@ -61,14 +61,14 @@ def test_top_zero_input_error_fails_on_a_garbled_table(tmp_path, monkeypatch, ca
 
 
 def test_top_needs_every_input_level(tmp_path):
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6)]), ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):
         post.top(tmp_path, VDD)
 
 
 def test_top_fails_on_a_stuck_output(tmp_path):
-    time, output, inputs = stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
-    output[time > 14e-6] = VDD
+    time, output, inputs = stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
+    output[time > 30e-6] = VDD
     save(tmp_path / "top.dat", (time, output, inputs), ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):
         post.top(tmp_path, VDD)
@@ -76,15 +76,26 @@ def test_top_fails_on_a_stuck_output(tmp_path):
 
 @pytest.mark.parametrize("duty", [0.49, 0.52])
 def test_mismatch_error(tmp_path, duty):
-    time, value = square(1.1e6, duty, 14e-6)
+    time, value = square(1.1e6, duty, 30e-6)
     save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
     figures = post.mismatch(tmp_path, VDD)
     assert figures["duty_error"] == pytest.approx(abs(duty - 0.5), abs=1e-3)
     assert figures["f0_sample_mhz"] == pytest.approx(1.1, rel=2e-3)
 
 
-def test_mismatch_needs_eleven_periods(tmp_path):
-    time, value = square(1e6, 0.5, 9e-6)
+def test_mismatch_reads_after_the_startup_bound(tmp_path):
+    early = square(1.3e6, 0.6, 20e-6)
+    late = square(1.0e6, 0.5, 10e-6, seed=2)
+    time = numpy.concatenate((early[0], late[0][1:] + 20e-6))
+    value = numpy.concatenate((early[1], late[1][1:]))
+    save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
+    figures = post.mismatch(tmp_path, VDD)
+    assert figures["duty_sample"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["f0_sample_mhz"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_mismatch_needs_eight_periods_after_the_startup_bound(tmp_path):
+    time, value = square(1e6, 0.5, 27e-6)
     save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
     with pytest.raises(MeasurementError):
         post.mismatch(tmp_path, VDD)
@@ -98,14 +109,14 @@ def test_command_fails_without_data(tmp_path, monkeypatch, capsys):
 
 def test_command_fails_without_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    time, value = square(1.1e6, 0.5, 14e-6)
+    time, value = square(1.1e6, 0.5, 30e-6)
     save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
     assert post.main(["mismatch", str(tmp_path)]) == 1
 
 
 def test_command_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    time, value = square(1.1e6, 0.5, 14e-6)
+    time, value = square(1.1e6, 0.5, 30e-6)
     save(tmp_path / "mismatch.dat", (time, value), ["time", "v(y)"])
     assert post.main(["mismatch", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -113,15 +124,15 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_top_ignores_passing_through_a_level(tmp_path):
-    time, output, inputs = stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
-    step = (time > 24e-6) & (time < 24.01e-6)
+    time, output, inputs = stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)])
+    step = (time > 40e-6) & (time < 40.01e-6)
     inputs[step] = numpy.linspace(0.4, -0.4, step.sum())
     save(tmp_path / "top.dat", (time, output, inputs), ["time", "v(y)", "u"])
     assert post.top(tmp_path, VDD)["f0_mhz"] == pytest.approx(1.0, rel=2e-3)
 
 
 def test_top_reads_the_settled_end_of_each_stretch(tmp_path):
-    parts = [(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.62, 9e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.4, 9e-6), (-0.5, 0.7e6, 0.25, 9e-6)]
+    parts = [(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.62, 9e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.4, 9e-6), (-0.5, 0.7e6, 0.25, 9e-6)]
     save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
     figures = post.top(tmp_path, VDD)
     assert figures["duty_p05"] == pytest.approx(0.75, abs=2e-3)
@@ -129,6 +140,33 @@ def test_top_reads_the_settled_end_of_each_stretch(tmp_path):
 
 
 def test_top_refuses_a_stretch_too_short_to_settle(tmp_path):
-    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 28.5e-6), (0.5, 0.8e6, 0.75, 9e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    with pytest.raises(MeasurementError):
+        post.top(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("late, expected", [(6e-6, 6.0), (14e-6, 14.0)])
+def test_top_startup_time(tmp_path, late, expected):
+    parts = [(0, 1.3e6, 0.6, late), (0, 1.0e6, 0.5, 28.5e-6 - late), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]
+    save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
+    assert post.top(tmp_path, VDD)["startup_us"] == pytest.approx(expected, abs=1.1)
+
+
+def test_top_startup_needs_duty_settled(tmp_path):
+    parts = [(0, 1.0e6, 0.503, 10e-6), (0, 1.0e6, 0.5, 18.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]
+    save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
+    assert post.top(tmp_path, VDD)["startup_us"] == pytest.approx(10.0, abs=1.1)
+
+
+def test_top_refuses_a_window_before_the_startup_bound(tmp_path):
+    save(tmp_path / "top.dat", stretches([(0, 1.0e6, 0.5, 12e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]), ["time", "v(y)", "u"])
+    with pytest.raises(MeasurementError):
+        post.top(tmp_path, VDD)
+
+
+def test_top_fails_when_the_loop_never_settles(tmp_path):
+    wandering = [(0, 1.0e6, 0.51 if period % 2 else 0.49, 1e-6) for period in range(28)]
+    parts = wandering + [(0, 1.0e6, 0.5, 0.5e-6), (0.5, 0.8e6, 0.75, 12e-6), (-0.5, 0.7e6, 0.25, 12e-6)]
+    save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):
         post.top(tmp_path, VDD)

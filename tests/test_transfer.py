@@ -6,7 +6,7 @@ from drawnasync.square import MeasurementError
 from waves import square
 
 VDD = 1.8
-STEP = 0.5e-6
+STEP = 20e-6
 
 
 def run(level, frequency, duty, length, before_duty=0.5, flat=False, swing=0.15):
@@ -30,7 +30,7 @@ def save(folder, columns, names=None):
 
 @pytest.mark.parametrize("level, frequency, duty", [(0.0, 1.0e6, 0.5), (0.6, 0.64e6, 0.8), (-0.6, 0.64e6, 0.21)])
 def test_point_figures(tmp_path, level, frequency, duty):
-    save(tmp_path, run(level, frequency, duty, 32e-6))
+    save(tmp_path, run(level, frequency, duty, 52e-6))
     figures = transfer.point(tmp_path, VDD)
     assert figures["u"] == pytest.approx(level)
     assert figures["duty"] == pytest.approx(duty, abs=2e-3)
@@ -40,19 +40,19 @@ def test_point_figures(tmp_path, level, frequency, duty):
 
 
 def test_settling_is_left_out(tmp_path):
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6, before_duty=0.3))
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6, before_duty=0.3))
     assert transfer.point(tmp_path, VDD)["duty"] == pytest.approx(0.8, abs=2e-3)
 
 
 def test_inverted_output_gives_complement(tmp_path):
-    columns = run(0.6, 0.64e6, 0.8, 32e-6)
+    columns = run(0.6, 0.64e6, 0.8, 52e-6)
     columns[1] = VDD - columns[1]
     save(tmp_path, columns)
     assert transfer.point(tmp_path, VDD)["duty"] == pytest.approx(0.2, abs=2e-3)
 
 
 def test_integrator_extremes(tmp_path):
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6, swing=0.3))
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6, swing=0.3))
     figures = transfer.point(tmp_path, VDD)
     assert figures["out1_low_v"] == pytest.approx(0.5, abs=2e-3)
     assert figures["out1_high_v"] == pytest.approx(1.1, abs=2e-3)
@@ -61,25 +61,25 @@ def test_integrator_extremes(tmp_path):
 
 
 def test_clipping_is_reported(tmp_path):
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6, swing=0.75))
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6, swing=0.75))
     assert "out1" in transfer.clipped(transfer.point(tmp_path, VDD), VDD)
 
 
 def test_stopped_loop_fails(tmp_path):
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6, flat=True))
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6, flat=True))
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)
 
 
 def test_short_window_fails(tmp_path):
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 24e-6))
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 44e-6))
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)
 
 
 def test_input_that_moves_at_the_end_fails(tmp_path):
-    columns = run(0.6, 0.64e6, 0.8, 32e-6)
-    columns[2] = numpy.where(columns[0] > 30e-6, 0.0, columns[2])
+    columns = run(0.6, 0.64e6, 0.8, 52e-6)
+    columns[2] = numpy.where(columns[0] > 50e-6, 0.0, columns[2])
     save(tmp_path, columns)
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)
@@ -88,10 +88,10 @@ def test_input_that_moves_at_the_end_fails(tmp_path):
 def test_missing_and_garbled_data_fail(tmp_path):
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)
-    save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6)[:3], ["time", "v(y)", "u"])
+    save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6)[:3], ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)
-    path = save(tmp_path, run(0.6, 0.64e6, 0.8, 32e-6)) / "transfer.dat"
+    path = save(tmp_path, run(0.6, 0.64e6, 0.8, 52e-6)) / "transfer.dat"
     path.write_text(path.read_text().replace("e-05", "e-O5", 1))
     with pytest.raises(MeasurementError):
         transfer.point(tmp_path, VDD)

@@ -148,9 +148,9 @@ def main():
         noise = run("noise", "benches/noise.sp", ["noise_in_uv"])
         fitted = parameters(passives, loop1, loop2, comparator, slope, noise)
 
-        # the model at zero input, then the transistors for 3 + 8 of its periods and a margin
+        # the model at zero input, then the transistors for 8 of its periods after the start-up bound, and a margin
         f0_model, duty_model = model.limit_cycle(replace(fitted, noise_density=0.0))
-        run("zero_input", "benches/zero_input.sp", [], {"tstop": max(18e-6, 15 / f0_model)})
+        run("zero_input", "benches/zero_input.sp", [], {"tstop": post.STARTUP_BOUND + 11 / f0_model})
         transistors = post.mismatch(folder, vdd, data="zero_input.dat")
 
         # the tone

@@ -11,14 +11,17 @@ from pathlib import Path
 
 import numpy
 
-from .square import MeasurementError, edges, frequency_and_duty, read_table
+from .square import MeasurementError, edges, frequency_and_duty, read_table, settled_from
 
 FULL_SCALE = 0.8
 LEVELS = {"0": 0.0, "p05": 0.5, "m05": -0.5}
 WINDOW = 8e-6
 
+# the benches start from the supply ramp at t = 0, and no window opens before the start-up bound
+STARTUP_BOUND = 20e-6
 
-def plateaus(time, stimulus, level, tolerance=0.005, shortest=1e-6):
+
+def plateaus(time, stimulus, level, tolerance=0.005, shortest=2e-6):
     """(start, stop) of each stretch of at least the shortest time where the stimulus sits at level."""
     inside = numpy.abs(stimulus - level) < tolerance
     changes = numpy.flatnonzero(numpy.diff(inside.astype(int)))
@@ -42,10 +45,14 @@ def top(folder, vdd):
         start, stop = found[0]
         if stop - start < WINDOW + 3e-6:
             raise MeasurementError(f"the stretch at u = {level:g} lasts {stop - start:g} s, under {(WINDOW + 3e-6) * 1e6:g} us")
+        if stop - WINDOW < STARTUP_BOUND:
+            raise MeasurementError(f"the window at u = {level:g} opens at {stop - WINDOW:g} s, before the start-up bound")
         # the loop settles from the input step before the window
         frequency, duty = frequency_and_duty(time, output, *band(vdd), stop - WINDOW, stop)
         figures[name] = frequency, duty
+    settled = settled_from(time, output, *band(vdd), *figures["0"])
     return {
+        "startup_us": settled * 1e6,
         "f0_mhz": figures["0"][0] / 1e6,
         "duty_zero": figures["0"][1],
         "duty_zero_error": abs(figures["0"][1] - 0.5),
@@ -57,12 +64,13 @@ def top(folder, vdd):
     }
 
 
-def mismatch(folder, vdd, skipped=3, counted=8, data="mismatch.dat"):
+def mismatch(folder, vdd, counted=8, data="mismatch.dat"):
     table = read_table(folder / data, ["time", "v(y)"])
     rising, _ = edges(table["time"], table["v(y)"], *band(vdd))
-    if len(rising) < skipped + counted + 1:
-        raise MeasurementError(f"{len(rising)} rising edges, {skipped + counted + 1} needed")
-    start, stop = rising[skipped], rising[skipped + counted]
+    rising = rising[rising >= STARTUP_BOUND]
+    if len(rising) < counted + 1:
+        raise MeasurementError(f"{len(rising)} rising edges after the start-up bound, {counted + 1} needed")
+    start, stop = rising[0], rising[counted]
     frequency, duty = frequency_and_duty(table["time"], table["v(y)"], *band(vdd), start, stop, cycles=counted)
     return {"duty_error": abs(duty - 0.5), "duty_sample": duty, "f0_sample_mhz": frequency / 1e6}
 

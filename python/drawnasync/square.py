@@ -89,3 +89,23 @@ def frequency_and_duty(time, value, low, high, start=-math.inf, stop=math.inf, c
         highs.append(inside[0] - first)
     periods = numpy.diff(rising)
     return 1 / numpy.mean(periods), float(numpy.sum(highs) / numpy.sum(periods))
+
+
+def settled_from(time, value, low, high, frequency, duty, frequency_tolerance=0.01, duty_tolerance=0.001, run=3):
+    """Start of the first of run periods in a row that are each within tolerance of frequency and duty.
+
+    The frequency tolerance is relative, the duty tolerance absolute. A wave that never holds run such
+    periods fails.
+    """
+    rising, falling = edges(time, value, low, high)
+    good = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        good.append(len(inside) == 1
+                    and abs(1 / (second - first) - frequency) <= frequency_tolerance * frequency
+                    and abs((inside[0] - first) / (second - first) - duty) <= duty_tolerance)
+    for index in range(len(good) - run + 1):
+        if all(good[index:index + run]):
+            return float(rising[index])
+    raise MeasurementError(f"no {run} periods in a row within {frequency_tolerance:g} of {frequency:g} Hz "
+                           f"and {duty_tolerance:g} of duty {duty:g}")

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy
 
-from .post import band, plateaus
+from .post import STARTUP_BOUND, band, plateaus
 from .square import MeasurementError, edges, frequency_and_duty, read_table
 
 INPUTS = [round(0.1 * step, 1) for step in range(-8, 9)]
@@ -43,7 +43,7 @@ def point(folder, vdd):
     if not found or found[-1][1] != time[-1]:
         raise MeasurementError(f"the input does not end on a stretch at u = {level:g}")
     held, stop = found[-1]
-    start = held + SETTLE
+    start = max(held, STARTUP_BOUND) + SETTLE
     if stop <= start:
         raise MeasurementError(f"the run ends {(start - stop) * 1e6:.2f} us before the loop has settled")
 

@@ -1,0 +1,148 @@
+from primitives import GAP, RING, Canvas, nm
+
+# transistors: model, finger width and length (um), drain, gate, source
+MOS = {
+    "xmb": ("nfet_01v8", 2, 2, "ibias", "ibias", "vss"),
+    "xmc": ("nfet_01v8", 2, 2, "pb", "ibias", "vss"),
+    "xmnb": ("nfet_01v8", 10, 1, "nb", "nb", "vss"),
+    "xmt": ("nfet_01v8", 10, 1, "tail", "nb", "vss"),
+    "xm1": ("nfet_01v8_lvt", 4, 0.5, "outa", "gp", "tail"),
+    "xm2": ("nfet_01v8_lvt", 4, 0.5, "outb", "gn", "tail"),
+    "xm9": ("nfet_01v8", 1, 0.5, "mir", "mir", "vss"),
+    "xm10": ("nfet_01v8", 1, 0.5, "out", "mir", "vss"),
+    "xsph": ("nfet_01v8", 1, 0.15, "fbp", "y", "vrefl"),
+    "xspl": ("nfet_01v8", 1, 0.15, "fbp", "yb", "vss"),
+    "xsnl": ("nfet_01v8", 1, 0.15, "fbn", "y", "vss"),
+    "xsnh": ("nfet_01v8", 1, 0.15, "fbn", "yb", "vrefl"),
+    "xi1n": ("nfet_01v8", 0.5, 0.15, "sp", "out", "vss"),
+    "xi2n": ("nfet_01v8", 1, 0.15, "sn", "sp", "vss"),
+    "xi3n": ("nfet_01v8", 2, 0.15, "y", "sn", "vss"),
+    "xi4n": ("nfet_01v8", 2, 0.15, "yb", "sp", "vss"),
+    "xmpb": ("pfet_01v8_lvt", 2, 1, "pb", "pb", "vdd"),
+    "xmpc": ("pfet_01v8_lvt", 2, 1, "nb", "pb", "vdd"),
+    "xm3": ("pfet_01v8_lvt", 2, 0.5, "outa", "outa", "vdd"),
+    "xm4": ("pfet_01v8_lvt", 2, 0.5, "outb", "outb", "vdd"),
+    "xm5": ("pfet_01v8_lvt", 1.5, 0.5, "outa", "outb", "vdd"),
+    "xm6": ("pfet_01v8_lvt", 1.5, 0.5, "outb", "outa", "vdd"),
+    "xm7": ("pfet_01v8_lvt", 2, 0.5, "mir", "outa", "vdd"),
+    "xm8": ("pfet_01v8_lvt", 2, 0.5, "out", "outb", "vdd"),
+    "xi1p": ("pfet_01v8", 1, 0.15, "sp", "out", "vdd"),
+    "xi2p": ("pfet_01v8", 2, 0.15, "sn", "sp", "vdd"),
+    "xi3p": ("pfet_01v8", 4, 0.15, "y", "sn", "vdd"),
+    "xi4p": ("pfet_01v8", 4, 0.15, "yb", "sp", "vdd"),
+    "dummy_n": ("nfet_01v8_lvt", 4, 0.5, "vss", "vss", "vss"),
+    "dummy_p": ("pfet_01v8_lvt", 2, 0.5, "vdd", "vdd", "vdd"),
+}
+
+# hysteresis network, res_high_po_0p35: left top net, right top net, length (um), two 25 um stripes
+# Units sit in the order p n n p p n n p p | n n p p n n p p n, so each side is the mirror of the other,
+# and each rin lies at the centroid of its rf chain. Pairs of one side share an li joint at the top;
+# the other links run on the tracks above the array.
+UNITS = [
+    ("xrfp5", "fp5", "fp4"), ("xrfn4", "fn4", "fn3"), ("xrfn3", "fn3", "fn2"), ("xrfp6", "fp5", "fp6"),
+    ("xrfp7", "fp6", "fp7"), ("xrfn2", "fn2", "fn1"), ("xrfn1", "fn1", "gn"), ("xrfp8", "fp7", "fbp"),
+    ("xrinp", "gp", "inp"), ("xrinn", "inn", "gn"), ("xrfn8", "fbn", "fn7"), ("xrfp1", "gp", "fp1"),
+    ("xrfp2", "fp1", "fp2"), ("xrfn7", "fn7", "fn6"), ("xrfn6", "fn6", "fn5"), ("xrfp3", "fp2", "fp3"),
+    ("xrfp4", "fp3", "fp4"), ("xrfn5", "fn4", "fn5"),
+]
+RES = {name: (left, right, 50, 2) for name, left, right in UNITS}
+RES["dummy"] = ("vss", "vss", 25, 1)
+ARRAY = ["dummy"] + [name for name, _, _ in UNITS] + ["dummy"]
+LINKS = [["fp4"], ["fn4"], ["fp5", "fp7", "fn7", "fn5"], ["fn2", "fp2"]]
+
+# placement and matching
+# Input pair: outa [1 2 | 2 1] outa, common centroid between lvt dummies.
+# Diode loads xm3/xm4 and cross-coupled pair xm5/xm6: each interdigitated as a [3 4 | 4 3],
+# side by side over the input pair. Output mirrors xm7/xm8 and xm9/xm10 likewise.
+# Level switches: [sph][spl] [snl][snh], the n half the mirror of the p half with y and yb exchanged.
+# Inverters for y and yb side by side at the far end from the array, so both outputs leave there.
+# Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
+SHORT = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p"}
+PAIR = ["xm1", "xm2", "xm2", "xm1"]
+NMOS_ROW = [
+    ("y", ["xi3n"]), ("yb", ["xi4n"]), ("sn", ["xi2n"]), ("sp", ["xi1n"]),
+    ("out", ["xm10", "xm9", "xm9", "xm10"]),
+    ("ibias", ["xmb", "xmc"]),
+    ("vss", ["xmt", "xmt", "xmnb", "xmnb", "xmt", "xmt"]),
+    ("vss", ["dummy_n"]), ("outa", PAIR), ("vss", ["dummy_n"]),
+    ("vrefl", ["xsph"]), ("fbp", ["xspl"]), ("vss", ["xsnl"]), ("fbn", ["xsnh"]),
+]
+LOADS = ["xm3", "xm4", "xm4", "xm3"]
+CROSS = ["xm5", "xm6", "xm6", "xm5"]
+PMOS_ROW = [
+    ("y", ["xi3p"]), ("yb", ["xi4p"]), ("sn", ["xi2p"]), ("sp", ["xi1p"]),
+    ("mir", ["xm7", "xm8", "xm8", "xm7"]),
+    ("pb", ["xmpb", "xmpc"]),
+    ("vdd", ["dummy_p"]), ("outa", LOADS), ("outa", CROSS), ("vdd", ["dummy_p"]),
+]
+
+# routing channel: one met2 track for each group of nets, from the bottom up
+TRACKS = [
+    ["yb"], ["y"], ["sn", "fbn"], ["sp", "fbp"], ["out", "inn"], ["mir", "inp"], ["ibias"], ["pb"], ["nb"],
+    ["tail"], ["vrefl"], ["gn"], ["gp"], ["outb"], ["outa"],
+]
+
+TRACK_PITCH = 600
+RES_PITCH = 830
+
+cell = Canvas("comparator", MOS, RES)
+
+
+def place(row, x, edge, facing, supply, rail, style):
+    for start, fingers in row:
+        if fingers[0] in SHORT:
+            x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, style) + GAP
+        else:
+            x = cell.island(x, edge, facing, start, fingers, supply, rail, style) + GAP
+
+
+# NMOS row in its p-tap ring
+nmos_left, nmos_right = 2000, 2000 + cell.row_length(NMOS_ROW)
+nmos_bottom = -2000 - max(nm(MOS[fingers[0]][1]) for _, fingers in NMOS_ROW)
+floor = nmos_bottom - 1500
+vss_rail = cell.ring(1000, floor, nmos_right + 1000, -1000, "psdm", -1)
+place(NMOS_ROW, nmos_left, -2000, 1, "vss", vss_rail, "met1")
+cell.box("nsdm", nmos_left - 125, -2000 + 125, nmos_right + 125, nmos_bottom - 125)
+
+# channel
+channel_top = 500 + (len(TRACKS) - 1) * TRACK_PITCH + 400
+
+# PMOS row in its n-well ring, the loads centred over the input pair
+pair_centre = nmos_left + cell.middle(NMOS_ROW, PAIR)
+pmos_left = pair_centre - cell.row_length(PMOS_ROW[:8]) - GAP // 2
+pmos_right = pmos_left + cell.row_length(PMOS_ROW)
+pmos_edge = channel_top + 2200
+pmos_top = pmos_edge + max(nm(MOS[fingers[0]][1]) for _, fingers in PMOS_ROW)
+stack_y = channel_top + 1000
+vdd_rail = cell.ring(pmos_left - 1000, channel_top + RING, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
+cell.box("nwell", pmos_left - 1000 - RING - 200, channel_top - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
+place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack")
+cell.box("psdm", pmos_left - 125, pmos_edge - 125, pmos_right + 125, pmos_top + 125)
+
+# hysteresis array in a p-tap ring of its own, as tall as the cell
+array_left = max(nmos_right, pmos_right + 1000 + RING + 200) + 3000
+array_right = array_left + (sum(RES[name][3] for name in ARRAY) - 1) * RES_PITCH
+array_top = floor + 1200 + cell.array_depth(ARRAY)
+cell.ring(array_left - 2000, floor, array_right + 2000, array_top + 1000, "psdm", -1)
+cell.box("met1", nmos_right + 1000, vss_rail - 505, array_left - 2000, vss_rail + 205)
+cell.stripes(ARRAY, array_left, array_top, RES_PITCH, floor)
+
+# links of the array on their own tracks above it
+links = sum(LINKS, [])
+drops = cell.drops
+cell.drops = [drop for drop in drops if drop[0] in links]
+cell.channel(LINKS, array_top + 2200, TRACK_PITCH)
+cell.drops = [drop for drop in drops if drop[0] not in links]
+
+# drops onto the tracks
+track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y)
+for net, (x0, x1) in sorted(spans.items()):
+    print(f"{net:6s} {track_y[net]:6d} {x0:7d} {x1:7d} {x1 - x0:7d}")
+
+# labels
+cell.label("vdd", "met1", pmos_left - 1000, vdd_rail)
+cell.label("vss", "met1", 1000, vss_rail)
+for net in ["inp", "inn", "y", "yb", "vrefl", "ibias"]:
+    cell.label(net, "met2", spans[net][0], track_y[net])
+
+cell.write("doc/comparator_layout.png")

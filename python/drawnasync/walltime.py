@@ -1,0 +1,51 @@
+"""Wall time of every bench in the signoff runs under a folder, from the files that each run leaves.
+
+    python3 -m drawnasync.walltime [FOLDER]
+
+A run's folder (FOLDER/CONFIG/.../spec/BENCH/CORNER[/SAMPLE]) holds run.sp, written when it starts,
+and run.log, written until it ends, so the difference of their modification times is the run's wall
+time. FOLDER defaults to build/signoff. Prints a table of each configuration's benches with their
+count of runs, the longest run and the sum of all runs, and fails where no run is found.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def runs(folder):
+    """(configuration, bench, seconds) of every run under folder."""
+    found = []
+    for log in sorted(Path(folder).glob("*/spec/*/**/run.log")):
+        deck = log.with_name("run.sp")
+        if not deck.is_file():
+            deck = log.with_name("run.log.cmd")
+        if not deck.is_file():
+            continue
+        parts = log.relative_to(folder).parts
+        found.append((parts[0], parts[2], max(0.0, log.stat().st_mtime - deck.stat().st_mtime)))
+    return found
+
+
+def table(found):
+    grouped = defaultdict(list)
+    for configuration, bench, seconds in found:
+        grouped[configuration, bench].append(seconds)
+    lines = ["| configuration | bench | runs | longest run (s) | all runs (s) |", "|---|---|---|---|---|"]
+    for (configuration, bench), times in sorted(grouped.items()):
+        lines.append(f"| {configuration} | {bench} | {len(times)} | {max(times):.0f} | {sum(times):.0f} |")
+    return "\n".join(lines)
+
+
+def main(argv):
+    folder = Path(argv[0] if argv else "build/signoff")
+    found = runs(folder)
+    if not found:
+        print(f"walltime: no bench runs under {folder}", file=sys.stderr)
+        return 1
+    print(table(found))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
