@@ -4,12 +4,10 @@ LENGTH = 150
 PITCH = LENGTH + SD
 
 # matching
-# The left half holds the two gates into outp (vrefh and vrefl), the right half is its mirror image
-# about x = 0 for outn, with y and yb exchanged. Each device of a gate into outp so has its twin of
-# the same size, gate wiring and drain wiring in the gate into outn, and outp and outn see the same
-# on-resistance, charge injection and wire capacitance.
-# Islands of the left half: start x (nm), finger width (um), nets from left to right, gate, end of
-# the gate contact (-1 left, +1 right). The right half's twins are xnlp, xnhp, xnln and xnhn.
+# The gates into outp (xphp and xphn from vrefh, xplp and xpln from vrefl) fill the left half. Their
+# twins into outn (xnhp and xnhn, xnlp and xnln) are its mirror image about x = 0, with y and yb
+# exchanged, so outp and outn see the same on-resistance and the same charge injection.
+# islands of the left half: start x (nm), finger width (um), nets from left to right, gate, gate contact end
 PMOS = {
     "xplp": (-4360, 0.42, ["vrefl", "outp"], "y", -1),
     "xphp": (-3230, 3, ["vrefh", "outp", "vrefh", "outp", "vrefh"], "yb", 1),
@@ -21,8 +19,8 @@ NMOS = {
 RIGHT = {"outp": "outn", "y": "yb", "yb": "y"}
 
 # channel: met2 tracks named by the left half's net, centre y and width (nm)
-# Every drop is met1, PMOS from above and NMOS from below. The islands are placed so that no PMOS drop
-# shares an x with an NMOS drop of another net unless the NMOS drop ends on a lower track.
+# Every drop is met1, PMOS from above and NMOS from below. A PMOS drop shares its x only with an NMOS
+# drop of its own net or one that ends on a lower track. vrefh and vrefl run on 0.8 um of met2.
 TRACKS = {"vrefh": (-900, 800), "outp": (-1650, 300), "y": (-2130, 300), "yb": (-2610, 300), "vrefl": (-3360, 800)}
 TWIST = 500
 
@@ -51,8 +49,8 @@ def device(side, start, edge, facing, width, nets, gate, pad):
     far = edge + facing * width
     box(side, "diff", start, edge, end, far)
 
-    # The fingers are joined by a strap below the diffusion and contacted beyond its end, because
-    # a 0.15 um finger leaves no room for a contact between the source and drain columns.
+    # The fingers are joined by a strap on the channel side and contacted beyond the island's end,
+    # because a 0.15 um finger leaves no room for a contact between the source and drain columns.
     strap = edge - facing * 350
     head = (end if pad > 0 else start) + pad * 335
     for k in range(len(nets) - 1):
@@ -100,8 +98,9 @@ for net, side, x, pin, half in drops:
     low, high = spans.get(key, (side * x, side * x))
     spans[key] = min(low, side * x), max(high, side * x)
 
-# y and yb change tracks at the centre, so each runs half its length on either track, and the twist
-# keeps the two mirror images of each other
+# y and yb change tracks at the centre, y on met3 and yb on met2, so each wire is the mirror image
+# of the other and outp and outn couple to the same net. Track ends at the crossing are cut back to
+# met2 spacing.
 spans["y", "y"] = spans["y", "y"][0], -TWIST
 spans["yb", "yb"] = spans["yb", "yb"][0], 0
 spans["y", "yb"] = 0, spans["y", "yb"][1]
@@ -115,9 +114,9 @@ t1, t2 = TRACKS["y"][0], TRACKS["yb"][0]
 cell.box("met2", -150, t2 - 150, 150, t1 + 150)
 cell.via("via2", -TWIST, t1, ["met3"])
 cell.via("via2", TWIST, t2, ["met3"])
-cell.box("met3", -TWIST - 165, t1 - 165, 165, t1 + 165)
-cell.box("met3", -165, t2 - 165, 165, t1 + 165)
-cell.box("met3", -165, t2 - 165, TWIST + 165, t2 + 165)
+cell.box("met3", -TWIST - 165, t1 - 185, 165, t1 + 185)
+cell.box("met3", -165, t2 - 185, 165, t1 + 185)
+cell.box("met3", -165, t2 - 185, TWIST + 165, t2 + 185)
 
 # n-well with its n-tap ring round the PMOS, p-tap ring round the NMOS
 vdd_rail = cell.ring(-HALF_WIDTH, PMOS_EDGE - 885, HALF_WIDTH, pmos_top + 530, "nsdm", 1)
