@@ -6,8 +6,8 @@ MOS = {
     "xmc": ("nfet_01v8", 2, 2, "pb", "ibias", "vss"),
     "xmnb": ("nfet_01v8", 10, 1, "nb", "nb", "vss"),
     "xmt": ("nfet_01v8", 10, 1, "tail", "nb", "vss"),
-    "xm1": ("nfet_01v8_lvt", 4, 0.5, "outa", "gp", "tail"),
-    "xm2": ("nfet_01v8_lvt", 4, 0.5, "outb", "gn", "tail"),
+    "xm1": ("nfet_01v8_lvt", 2, 0.5, "outa", "gp", "tail"),
+    "xm2": ("nfet_01v8_lvt", 2, 0.5, "outb", "gn", "tail"),
     "xm9": ("nfet_01v8", 1, 0.5, "mir", "mir", "vss"),
     "xm10": ("nfet_01v8", 1, 0.5, "out", "mir", "vss"),
     "xsph": ("nfet_01v8", 1, 0.15, "fbp", "y", "vrefl"),
@@ -30,14 +30,14 @@ MOS = {
     "xi2p": ("pfet_01v8", 2, 0.15, "sn", "sp", "vdd"),
     "xi3p": ("pfet_01v8", 4, 0.15, "y", "sn", "vdd"),
     "xi4p": ("pfet_01v8", 4, 0.15, "yb", "sp", "vdd"),
-    "dummy_n": ("nfet_01v8_lvt", 4, 0.5, "vss", "vss", "vss"),
+    "dummy_n": ("nfet_01v8_lvt", 2, 0.5, "vss", "vss", "vss"),
     "dummy_p": ("pfet_01v8_lvt", 2, 0.5, "vdd", "vdd", "vdd"),
 }
 
 # hysteresis network, res_high_po_0p35: left top net, right top net, length (um), two 25 um stripes
-# Units sit in the order p n n p p n n p p | n n p p n n p p n, so each side is the mirror of the other,
-# and each rin lies at the centroid of its rf chain. Pairs of one side share an li joint at the top;
-# the other links run on the tracks above the array.
+# Units sit in the order p n n p p n n p p | n n p p n n p p n, so each side is the mirror of the
+# other and each rin lies beside the centroid of its rf units. Pairs of one side share an li joint at
+# the top, and the other links run on tracks above the array.
 UNITS = [
     ("xrfp5", "fp5", "fp4"), ("xrfn4", "fn4", "fn3"), ("xrfn3", "fn3", "fn2"), ("xrfp6", "fp5", "fp6"),
     ("xrfp7", "fp6", "fp7"), ("xrfn2", "fn2", "fn1"), ("xrfn1", "fn1", "gn"), ("xrfp8", "fp7", "fbp"),
@@ -51,35 +51,42 @@ ARRAY = ["dummy"] + [name for name, _, _ in UNITS] + ["dummy"]
 LINKS = [["fp4"], ["fn4"], ["fp5", "fp7", "fn7", "fn5"], ["fn2", "fp2"]]
 
 # placement and matching
-# Input pair: outa [1 2 | 2 1] outa, common centroid between lvt dummies.
-# Diode loads xm3/xm4 and cross-coupled pair xm5/xm6: each interdigitated as a [3 4 | 4 3],
-# side by side over the input pair. Output mirrors xm7/xm8 and xm9/xm10 likewise.
+# Input pair: outa [1 2 2 1] outa and outb [2 1 1 2] outb, common centroid between lvt dummies,
+# which gives outa and outb three drain contacts each.
+# Diode loads [4 3 3 4] and cross-coupled pair [5 6 6 5]: interdigitated single fingers, all facing
+# one way, between dummies over the input pair.
+# Output stage: [7 8 8 7] above and out [10 9 9 10] out below, each symmetric about its centre.
+# Tail mirror: [t t nb nb t t] with the diode at the centre.
 # Level switches: [sph][spl] [snl][snh], the n half the mirror of the p half with y and yb exchanged.
-# Inverters for y and yb side by side at the far end from the array, so both outputs leave there.
+# Inverters for y and yb side by side at the far end from the array, where both outputs leave.
 # Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
-SHORT = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p"}
-PAIR = ["xm1", "xm2", "xm2", "xm1"]
+# The 0.15 um devices and the 0.5 um PMOS fingers have their gate contact beside the diffusion,
+# which keeps the drops apart.
+ASIDE = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p",
+         "xm3", "xm4", "xm5", "xm6", "xm7", "xm8"}
+PAIR_A = ["xm1", "xm2", "xm2", "xm1"]
+PAIR_B = ["xm2", "xm1", "xm1", "xm2"]
 NMOS_ROW = [
     ("y", ["xi3n"]), ("yb", ["xi4n"]), ("sn", ["xi2n"]), ("sp", ["xi1n"]),
     ("out", ["xm10", "xm9", "xm9", "xm10"]),
     ("ibias", ["xmb", "xmc"]),
     ("vss", ["xmt", "xmt", "xmnb", "xmnb", "xmt", "xmt"]),
-    ("vss", ["dummy_n"]), ("outa", PAIR), ("vss", ["dummy_n"]),
+    ("vss", ["dummy_n"]), ("outa", PAIR_A), ("outb", PAIR_B), ("vss", ["dummy_n"]),
     ("vrefl", ["xsph"]), ("fbp", ["xspl"]), ("vss", ["xsnl"]), ("fbn", ["xsnh"]),
 ]
-LOADS = ["xm3", "xm4", "xm4", "xm3"]
-CROSS = ["xm5", "xm6", "xm6", "xm5"]
+LOADS = ["xm4", "xm3", "xm3", "xm4", "xm5", "xm6", "xm6", "xm5"]
 PMOS_ROW = [
     ("y", ["xi3p"]), ("yb", ["xi4p"]), ("sn", ["xi2p"]), ("sp", ["xi1p"]),
-    ("mir", ["xm7", "xm8", "xm8", "xm7"]),
+    *[(MOS[name][3], [name]) for name in ["xm7", "xm8", "xm8", "xm7"]],
     ("pb", ["xmpb", "xmpc"]),
-    ("vdd", ["dummy_p"]), ("outa", LOADS), ("outa", CROSS), ("vdd", ["dummy_p"]),
+    ("vdd", ["dummy_p"]), *[(MOS[name][3], [name]) for name in LOADS], ("vdd", ["dummy_p"]),
 ]
 
 # routing channel: one met2 track for each group of nets, from the bottom up
+# Each matched pair sits on neighbouring tracks between nets that are short over its length.
 TRACKS = [
-    ["yb"], ["y"], ["sn", "fbn"], ["sp", "fbp"], ["out", "inn"], ["mir", "inp"], ["ibias"], ["pb"], ["nb"],
-    ["tail"], ["vrefl"], ["gn"], ["gp"], ["outb"], ["outa"],
+    ["sn"], ["yb"], ["y"], ["sp"], ["gp"], ["gn"], ["out"], ["fbp"], ["fbn"], ["ibias"], ["pb"], ["nb"],
+    ["outa"], ["outb"], ["mir", "inp"], ["tail", "vrefl", "inn"],
 ]
 
 TRACK_PITCH = 600
@@ -90,7 +97,7 @@ cell = Canvas("comparator", MOS, RES)
 
 def place(row, x, edge, facing, supply, rail, style):
     for start, fingers in row:
-        if fingers[0] in SHORT:
+        if fingers[0] in ASIDE:
             x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, style) + GAP
         else:
             x = cell.island(x, edge, facing, start, fingers, supply, rail, style) + GAP
@@ -108,8 +115,8 @@ cell.box("nsdm", nmos_left - 125, -2000 + 125, nmos_right + 125, nmos_bottom - 1
 channel_top = 500 + (len(TRACKS) - 1) * TRACK_PITCH + 400
 
 # PMOS row in its n-well ring, the loads centred over the input pair
-pair_centre = nmos_left + cell.middle(NMOS_ROW, PAIR)
-pmos_left = pair_centre - cell.row_length(PMOS_ROW[:8]) - GAP // 2
+pair_centre = nmos_left + cell.middle(NMOS_ROW, PAIR_A) + (cell.island_length(PAIR_A) + GAP) // 2
+pmos_left = pair_centre - cell.row_length(PMOS_ROW[:14]) - GAP // 2
 pmos_right = pmos_left + cell.row_length(PMOS_ROW)
 pmos_edge = channel_top + 2200
 pmos_top = pmos_edge + max(nm(MOS[fingers[0]][1]) for _, fingers in PMOS_ROW)
@@ -120,7 +127,7 @@ place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack")
 cell.box("psdm", pmos_left - 125, pmos_edge - 125, pmos_right + 125, pmos_top + 125)
 
 # hysteresis array in a p-tap ring of its own, as tall as the cell
-array_left = max(nmos_right, pmos_right + 1000 + RING + 200) + 3000
+array_left = max(nmos_right, pmos_right) + 1000 + 2 * RING + 1000 + 2000
 array_right = array_left + (sum(RES[name][3] for name in ARRAY) - 1) * RES_PITCH
 array_top = floor + 1200 + cell.array_depth(ARRAY)
 cell.ring(array_left - 2000, floor, array_right + 2000, array_top + 1000, "psdm", -1)
@@ -135,14 +142,30 @@ cell.channel(LINKS, array_top + 2200, TRACK_PITCH)
 cell.drops = [drop for drop in drops if drop[0] not in links]
 
 # drops onto the tracks
-track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y)
-for net, (x0, x1) in sorted(spans.items()):
-    print(f"{net:6s} {track_y[net]:6d} {x0:7d} {x1:7d} {x1 - x0:7d}")
+# inp and inn run from the same stripe to the edge beyond the array, and y and yb from their risers
+# at the far end. y is drawn as long as yb, whose last drop lies further on.
+inputs = min(x for net, x, _, _ in cell.drops if net == "inp")
+right = max(x for net, x, _, _ in cell.drops if net == "yb")
+edge = array_right + 2000 + RING
+y_riser, yb_riser = nmos_left, nmos_left - 600
+reach = {"inp": (inputs, edge), "inn": (inputs, edge), "yb": (yb_riser, right), "y": (y_riser, right + 600)}
+track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y, reach)
+
+# y leaves at the top and yb at the bottom
+bounds = cell.top.bbox()
+cell.via("via2", y_riser, track_y["y"], ["met3"])
+cell.box("met3", y_riser - 165, track_y["y"], y_riser + 165, bounds.top)
+cell.via("via2", yb_riser, track_y["yb"], ["met3"])
+cell.box("met3", yb_riser - 165, bounds.bottom, yb_riser + 165, track_y["yb"])
 
 # labels
 cell.label("vdd", "met1", pmos_left - 1000, vdd_rail)
 cell.label("vss", "met1", 1000, vss_rail)
-for net in ["inp", "inn", "y", "yb", "vrefl", "ibias"]:
+cell.label("y", "met3", y_riser, bounds.top - 200)
+cell.label("yb", "met3", yb_riser, bounds.bottom + 200)
+cell.label("inp", "met2", edge - 200, track_y["inp"])
+cell.label("inn", "met2", edge - 200, track_y["inn"])
+for net in ["vrefl", "ibias"]:
     cell.label(net, "met2", spans[net][0], track_y[net])
 
 cell.write("doc/comparator_layout.png")

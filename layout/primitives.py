@@ -137,13 +137,16 @@ class Canvas:
         """One device with a gate too short for gate_head, as a diffusion of its own from x; returns its right end.
 
         The gate rises past the diffusion edge and runs on poly under the right-hand drop to a contact
-        430 nm beyond the diffusion, in the gap before the next island, so the pad clears both drops.
+        460 nm beyond the diffusion, in the gap before the next island, so the pad clears both drops
+        (also as met3 stacks).
         """
-        _, width, length, drain, gate, source = self.mos[name]
+        model, width, length, drain, gate, source = self.mos[name]
         width, length = nm(width), nm(length)
         back = edge - facing * width
         right = x + 2 * SD + length
         self.box("diff", x, edge, right, back)
+        if model.endswith("lvt"):
+            self.box("lvtn", x - 250, edge + facing * 250, right + 250, back - facing * 250)
         low, high = min(edge, back), max(edge, back)
         for centre, net in ((x + SD // 2, start), (right - SD // 2, source if start == drain else drain)):
             self.contact_column(centre, low, high)
@@ -152,7 +155,7 @@ class Canvas:
             else:
                 self.drops.append((net, centre, (low + high) // 2, style))
 
-        pad = right + 430
+        pad = right + 460
         self.box("poly", x + SD, back - facing * 150, x + SD + length, edge + facing * 400)
         self.box("poly", x + SD, edge + facing * 200, pad, edge + facing * 400)
         self.box("poly", pad - 165, edge + facing * 200, pad + 165, edge + facing * 570)
@@ -245,6 +248,44 @@ class Canvas:
         for layer, grow_x, grow_y in (("rpm", 635, 200), ("psdm", 635, 200), ("npc", 270, 95)):
             self.box(layer, first - grow_x - half + 175, top_y + grow_y, last + grow_x + half - 175, bottom - grow_y)
         return last
+
+    def serpentine(self, name, x, top_y, pitch, body, width=1410):
+        """One res_high_po resistor folded into its count of stripes from x, its poly tops at top_y.
+
+        Each stripe has body nm of resistor down to the bottom joint, and poly bridges join the
+        stripes in turn at the bottom and at the top. Both ends are heads at the top, so the count
+        must be even; a vss end is tied on li to the ring 1 um above top_y, the other becomes a
+        met1 drop. A folded resistor keeps a single pair of contacts, where stripes in series would
+        each add a contact resistance. Returns the bottom edge of the poly.
+        """
+        upper, lower, _, count = self.res[name]
+        assert count % 2 == 0, f"{name} needs an even count of stripes"
+        half, slots = width // 2, max(1, (width + 10) // 360)
+        joint, base = top_y - 2080, top_y - 2080 - body
+        last = x + (count - 1) * pitch
+        for layer in ("poly", "polyres"):
+            for k in range(count):
+                self.box(layer, x + k * pitch - half, joint, x + k * pitch + half, base)
+            for k in range(count - 1):
+                low, high = (base - width, base) if k % 2 == 0 else (joint, joint + width)
+                self.box(layer, x + k * pitch - half, low, x + (k + 1) * pitch + half, high)
+
+        for centre, net in ((x, upper), (last, lower)):
+            self.box("poly", centre - half, top_y, centre + half, joint)
+            for slot in range(slots):
+                offset = (2 * slot - slots + 1) * 180
+                self.box("licon", centre + offset - 95, joint, centre + offset + 95, top_y - 80)
+            self.box("li", centre - half, joint - 80, centre + half, top_y)
+            if net == "vss":
+                self.box("li", centre - half, top_y - 80, centre + half, top_y + 1000)
+            else:
+                self.cuts("mcon", centre - half + 90, joint + 100, centre + half - 90, top_y - 180, 170, 190)
+                self.box("met1", centre - half + 45, joint + 40, centre + half - 45, top_y - 120)
+                self.drops.append((net, centre, top_y - 120, "met1"))
+
+        for layer, grow_x, grow_y in (("rpm", 635, 200), ("psdm", 635, 200), ("npc", 270, 95)):
+            self.box(layer, x - grow_x - half + 175, top_y + grow_y, last + grow_x + half - 175, base - width - grow_y)
+        return base - width
 
     def array_depth(self, names):
         return 4160 + max(nm(self.res[name][2] / self.res[name][3]) for name in names)
