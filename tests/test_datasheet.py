@@ -17,7 +17,7 @@ def test_rows_take_min_typ_and_max_in_either_order(order):
     }
     frequency, mismatch = datasheet.figure_rows(CONFIGURATION, measured)
     assert frequency[3:7] == ["0.744", "0.987", "1.321", "MHz"]
-    assert frequency[7] == "transistors, op-amps extracted"
+    assert frequency[7] == "transistors, active cells extracted"
     assert mismatch[3:6] == ["0.001", "0.003 (median)", "0.005"]
     assert mismatch[8] == "ss_1v62_m40, ss_1v62_125"
 
@@ -35,3 +35,22 @@ def test_a_bench_of_unknown_source_fails():
 def test_a_missing_run_fails(tmp_path, capsys):
     assert datasheet.main(["a run", str(tmp_path)]) == 1
     assert "datasheet:" in capsys.readouterr().err
+
+
+def test_a_cell_of_its_own_configuration_is_named_as_the_source():
+    rows = datasheet.figure_rows(CONFIGURATION, {"limit_cycle": [("tt_1v80_27", 0.987)],
+                                                 "duty_zero_mismatch": [("ss_1v62_m40 sample 1", 0.001)]},
+                                 " (opamp)", "opamp")
+    assert rows[0][0] == "limit_cycle (opamp)"
+    assert rows[0][7] == "opamp extracted, other cells schematic"
+
+
+def test_drawn_cells_need_area_and_wiring(tmp_path):
+    for name in datasheet.CONFIGURATIONS[1:]:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "report.json").write_text(
+            f'{{"figures": {{"{name}.area_um2": 121.5, "{name}.wiring_fF": 33.59}}}}')
+    assert datasheet.drawn_cells(tmp_path)[0] == ["opamp", "121.5", "33.6"]
+    (tmp_path / "bias" / "report.json").write_text('{"figures": {"bias.area_um2": 2000}}')
+    with pytest.raises(ValueError):
+        datasheet.drawn_cells(tmp_path)
