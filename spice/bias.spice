@@ -5,7 +5,7 @@
 * for the m2 branch at 1.62 v, so every pmos of the mirror is lvt.
 xm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vov near 0.15 v at 10 ua
 xm2 p n1 nr vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4x m1
-xr1 nr vss vss sky130_fd_pr__res_high_po_1p41 l=44 $ about 10.4 kohm, 8.7 ua at tt, centred in the 5 to 15 ua window over corners
+xr1 nr vss vss sky130_fd_pr__res_high_po_1p41 l=42.5 $ about 10 kohm, centres the drawn cell's 5.5 to 13.2 ua in the 5 to 15 ua window
 xm3 n1 p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long for matching
 xm4 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as m3
 
@@ -38,16 +38,5 @@ xr4 vh2 vcm_out vss sky130_fd_pr__res_high_po_0p35 l=100
 xr5 vcm_out vl2 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr6 vl2 vl1 vss sky130_fd_pr__res_high_po_0p35 l=100
 xr7 vl1 vrefl vss sky130_fd_pr__res_high_po_0p35 l=100
-
-* wire loads
-cw_n1 n1 vss 10f
-cw_p p vss 20f
-cw_nr nr vss 5f
-cw_s s vss 5f
-cw_t t vss 5f
-cw_vh1 vh1 vss 5f
-cw_vh2 vh2 vss 5f
-cw_vl1 vl1 vss 5f
-cw_vl2 vl2 vss 5f
 
 .ends
