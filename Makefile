@@ -22,12 +22,12 @@ pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 # every configuration runs at once, each into its own log, then the target fails if any did
-# the modulator's configuration takes the cores that the small ones leave
+# the modulator's configuration takes every core, and each drawn cell's one core for its few minutes
 signoff: layout
 	@mkdir -p build/logs; cores=$$(nproc --all); \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); jobs=1; \
-		[ $$name = drawnasync ] && jobs=$$(( cores > 4 ? cores - 2 : 2 )); \
+		[ $$name = drawnasync ] && jobs=$$cores; \
 		( start=$$(date +%s); signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1; \
 		  echo "$$config: exit $$?, wall time $$(( $$(date +%s) - start )) s" > build/logs/$$name.status ) & \
 	done; wait; \

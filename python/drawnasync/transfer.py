@@ -58,7 +58,7 @@ def point(folder, vdd):
         "f_mhz": frequency / 1e6,
         "periods": periods,
     }
-    after = time >= held
+    after = time >= max(held, STARTUP_BOUND)
     for stage in ("out1", "out2"):
         both = numpy.concatenate([table[f"v(xadsm.{stage}{side})"][after] for side in "pn"])
         figures[f"{stage}_low_v"] = float(both.min())
