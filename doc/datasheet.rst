@@ -41,13 +41,14 @@ Blocks
    * - ``comparator``
      - spice/comparator.spice
      - preamp with a cross-coupled load, rail-to-rail output stage and inverters; the half hysteresis
-       Vh = vrefl Rin/Rf = 50 mV comes from a resistor ratio and the reference
+       Vh = vrefl Rin/Rf = 50 mV comes from a resistor ratio and the reference; drawn
    * - ``dac_switch``
      - spice/dac_switch.spice
-     - four transmission gates, y high connects outp to vrefh and outn to vrefl
+     - four transmission gates, y high connects outp to vrefh and outn to vrefl; drawn
    * - ``bias``
      - spice/bias.spice
-     - beta multiplier on res_high_po with a latching start-up, three 10 uA outputs, 0.8 V divider
+     - beta multiplier on res_high_po with a latching start-up on its own supply pin vdd_start (joined
+       to vdd in ``adsm``), three 10 uA outputs, 0.8 V divider; drawn
    * - ``adsm``
      - spice/adsm.spice
      - top level of the analog blocks
@@ -175,7 +176,20 @@ absolute spread of R4 C2 and tau.
 
 The sweep above is the transistor-level run of ``make transfer`` at tt_1v80_27 (doc/transfer.rst has its
 table and run). D stays within 0.00075 of (1 + u)/2 and f/f0 within 0.003 of 1 - u^2 from u = -0.8 to
-+0.8.
++0.8. That run predates the drawing of the comparator, DAC switches and bias, and its bench then
+started from an operating point. It was not repeated on the extracted cells.
+
+Start-up
+~~~~~~~~
+
+The modulator needs no reset or start signal. The benches that run the whole loop start it as the chip
+starts, from a 1 us ramp of vdd, the references and the input common mode, with no operating point
+solved first. The bias cell's latch starts the beta multiplier within about 0.3 us, the op-amps'
+outputs recover from near vss once their summing nodes have charged, and after a first period of a
+few microseconds the duty cycle settles, its error halving from one period to the next. The start-up
+time is read from the start of the ramp to the first of three periods within 1 % of the settled f0 and
+0.001 of the settled duty cycle. It is bounded at 20 us, and every figure of the whole-loop benches is
+read after that bound.
 
 .. image:: limit_cycle.png
 
@@ -189,12 +203,14 @@ Characteristics
 
 The figures come from three kinds of netlist, named in the source column:
 
-- transistors, op-amps extracted: the whole modulator with both op-amps from the extracted layout of the
-  ``opamp`` cell (capacitance only), and the comparator, DAC switches, bias and sampler flops as
-  schematics with their estimated wire capacitance.
-- op-amp extracted, layout: the op-amp's extracted netlist in its integrator with its real load.
-- schematic: a block bench with no op-amp in it.
-- model: the behavioural model, fitted at the same corner in the same run.
+- transistors, active cells extracted: the whole modulator with both op-amps, the comparator, both DAC
+  switches and the bias from the extracted layouts of their cells (capacitance only), the integrators'
+  resistors and capacitors, the wiring between the blocks and the sampler flops as schematics with
+  their estimated wire capacitance.
+- a list of cells extracted: a block bench with those cells from their extracted layouts.
+- CELL extracted, other cells schematic: a row of that drawn cell's own configuration.
+- model: the behavioural model, fitted at the same corner in the same run, from block benches on the
+  extracted cells.
 
 .. include:: figures.rst
 
@@ -205,14 +221,40 @@ Op-amp
 
 The differential loop gain of the first op-amp in its integrator at tt_1v80_27, from its extracted
 layout, by Middlebrook's double injection at the op-amp's inputs. The loop gain includes the
-integrator's feedback network and the input resistors of the second integrator as load.
+integrator's feedback network and the input resistors of the second integrator as load. The plot was made by ``make plots`` before the op-amp's tracks were reordered for symmetry, which
+changed its wiring capacitance by 0.7 % (618 to 622.5 fF), and was not made again.
+
+Layout
+------
 
 .. image:: opamp_layout.png
 
-The op-amp is drawn by layout/opamp.py. The input pair with its cascodes, the PMOS loads and the CMFB
-pair are common-centroid rows with dummies, the CMFB sense resistors are interleaved, and the Miller
-MIM capacitors sit in one symmetric row. DRC (KLayout and Magic) and LVS (Magic and netgen) are clean in
-signoff/opamp.toml. Antenna and density rules were not run.
+Every active cell is drawn by its own klayout.db script under layout/, on the shared primitives of
+layout/primitives.py, and signed off alone by its own configuration: zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match by Magic and netgen, and one row on the extracted cell
+at tt_1v80_27, ss_1v62_125 and ff_1v98_m40. Antenna and density rules were not run. The op-amp's input
+pair with its cascodes, its PMOS loads and its CMFB pair are common-centroid rows with dummies, the
+load row the mirror of the input row, the CMFB sense resistors are interleaved, and the Miller MIM
+capacitors sit in one symmetric row. The matched nets of each pair run on neighbouring tracks between
+neighbours of the same kind.
+
+.. image:: comparator_layout.png
+
+The comparator's input pair is common centroid between dummies, with the diode loads and the
+cross-coupled pair interdigitated over it. Rin and the eight Rf units of both sides form one array of
+36 equal stripes with a dummy at each end, each side the mirror of the other, so the ratio that sets Vh
+shares its gradients. y and yb leave at opposite edges, away from the inputs.
+
+.. image:: dac_switch_layout.png
+
+The two transmission gates into outn are the mirror image of the two into outp, with y and yb
+exchanged, so outp and outn see the same on-resistance and charge injection.
+
+.. image:: bias_layout.png
+
+The bias cell's mirror and its three output copies share one interdigitated row with dummies, the core
+pair is a common-centroid row of five unit fingers, xr1 is one folded resistor between dummy stripes,
+and the halves of the vcm divider are interleaved between dummies.
 
 Behavioural model
 -----------------
@@ -235,8 +277,8 @@ The ``model`` bench fits the model at each corner from block simulations through
   the two slopes give both.
 - The input-referred noise of the first integrator from ``.noise`` (benches/noise.sp).
 
-It then runs the whole modulator on transistors at zero input (benches/zero_input.sp) for 3 + 8 of the
-model's periods and compares f0. The tone for the SNDR is -6 dBFS at 1 kHz. The model's y is sampled at
+It then runs the whole modulator on transistors at zero input (benches/zero_input.sp) from its supply
+ramp to 20 us plus 11 of the model's periods, and compares f0 over the first 8 periods after 20 us. The tone for the SNDR is -6 dBFS at 1 kHz. The model's y is sampled at
 each 200 MHz clock edge and decimated by the decimator's own model (python/drawnasync/decimator.py, bit
 for bit the RTL). The SNDR is read over 2000 words after the filter has filled, with a Hann window, from
 DC to 5 kHz.
@@ -301,12 +343,12 @@ setup check, because it is asynchronous to clk.
 Area
 ----
 
-The drawn op-amp measures 9393.7 um² (signoff/opamp.toml in the same CI run). The sampler and decimator
-take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted, in the ``flow`` bench's routed
-block. The comparator, DAC switches, bias and
-the integrators' passives are not drawn yet. Their MIM capacitors alone take 30 plates of
-28.13 um x 28.13 um (23 700 um²) and their resistors 166 units of 0.69 um x 20.12 um (2 300 um² of
-poly), so the analog part will exceed 2 x 9393.7 + 23 700 + 2 300 = 44 800 um².
+The drawn cells' areas and wiring capacitances are in the table "Drawn cells" above, from the same CI
+run. The sampler and decimator take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted,
+in the ``flow`` bench's routed block. The integrators' passives are not drawn yet. Their MIM capacitors
+alone take 30 plates of 28.13 um x 28.13 um (23 700 um²) and their resistors 166 units of
+0.69 um x 20.12 um (2 300 um² of poly), so the analog part will exceed the sum of the drawn cells, with
+the op-amp twice, plus 26 000 um².
 
 Open items
 ----------

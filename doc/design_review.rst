@@ -180,7 +180,8 @@ run named.
      - low
      - No nodeset was added. The balanced point is the start of the transient, and the nudge of case
        14 leaves it in a known direction. In 30 mismatch samples at ss_1v62_125 the operating point
-       converged by gmin stepping in every one.
+       converged by gmin stepping in every one. This did not hold in later runs, and the benches no
+       longer solve an operating point (case 21).
      - ``top`` and ``mismatch`` run logs; doc/failures/balanced_operating_point.rst
    * - 17
      - A loop bench whose open-loop gain never reaches 0 dB (an op-amp latched by a reversed CMFB
@@ -190,3 +191,85 @@ run named.
        0 deg of margin) before they are measured, and the benches list those measures as allowed to
        find nothing.
      - fault ``cmfb_polarity``, caught by row ``opamp1_cmfb_phase_margin``
+
+Review of the drawn cells and of the landing of ddbd435
+-------------------------------------------------------
+
+The plan for drawing the comparator, DAC switches and bias, and the modulator as landed in ddbd435,
+were reviewed in the same way. The cases below held. Each was fixed at its cause and is covered by the
+run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 18
+     - Started from the supply ramp, the whole-loop benches would keep windows that open before the
+       loop has settled: ``top`` read D at u = 0 over 4.5 to 12.5 us and ``mismatch`` counted periods
+       from the third edge. With vdd at 0 V and the references at 1.2 V, the DAC PMOS junctions to
+       their n-well are forward-biased.
+     - high
+     - vdd, the references and the input common mode ramp together from 0 V over 1 us. A project row
+       bounds the start-up at 20 us at every corner, and no window of ``top``, ``mismatch``,
+       ``zero_input`` or the transfer sweep opens before 20 us. ``top`` holds u = 0 until 28.5 us and
+       reads it over the last 8 us.
+     - row ``modulator_startup``; tests ``test_top_startup_time`` and
+       ``test_top_refuses_a_window_before_the_startup_bound``
+   * - 19
+     - The ``startup`` bench summed the drain currents of xm8, xm10 and xm12 by device probes. An
+       extracted bias cell has its devices renumbered, so the probes would void ``bias_startup``,
+       ``bias_running_current`` and ``bias_startup_leak`` at every corner.
+     - high
+     - The start-up latch has a supply pin of its own, vdd_start, joined to vdd in adsm. The bench
+       feeds it through a 0 V source and reads that current.
+     - ``startup`` bench on the extracted bias at every corner; fault ``bias_latch_source``
+   * - 20
+     - CI took 1585 s with the configurations run one after another, and the start from the supply
+       ramp, the extracted cells and the new faults lengthen it.
+     - medium
+     - ``make signoff`` runs every configuration at once, the modulator's on every core. The new
+       faults are aimed at LVS or at the short ``comparator`` and ``startup`` benches. Every bench's
+       wall time is recorded from the CI run in the README. CI on a clean clone of 504e328 took
+       2065 s, of which ``top`` at its slowest corner took 1390 s.
+     - CI wall time and the bench table printed by .ci/run
+   * - 21
+     - In the CI run of ddbd435, ``top`` at ss_1v62_m40 and 20 of the 60 mismatch samples reached their
+       operating point only through ngspice's transient fallback, after gmin and source stepping had
+       failed. Case 16 and the README had said that this did not occur.
+     - medium
+     - ``top``, ``mismatch``, ``zero_input`` and the transfer sweep start from the supply ramp with
+       ``uic`` and solve no operating point. The loop starts by itself, without the nudge of case 14.
+       At ss_1v62_m40 both op-amps' outputs sit near 0 V until the summing nodes have charged (about
+       2.5 us for op-amp 1 and 4 us for op-amp 2), the first period lasts 5.8 us, and D is then within
+       0.001 of its settled value from 18.1 us (``signoff sim`` of ``top``, all four cells extracted).
+     - run logs of ``top`` and ``mismatch`` ("Operating point simulation skipped by 'uic'")
+   * - 22
+     - ``make signoff`` left out every configuration named signoff/dev_*, so such a file would never
+       run in CI.
+     - low
+     - The exclusion is removed. Every configuration in signoff/ runs.
+     - ``make signoff``
+   * - 23
+     - On a fresh clone with an empty HOME, ``make test`` stopped at once with "No module named
+       pytest", because only .ci/run made build/venv.
+     - low
+     - The Makefile makes build/venv with numpy, numba, pytest, klayout and matplotlib on first use,
+       and every target that runs Python depends on it. .ci/run calls ``make test`` alone.
+     - .ci/run on a clean clone with an empty HOME
+   * - 24
+     - The drawn op-amp put 48.1 fF on d1 against 40.0 fF on d2, 79.0 fF on zp against 73.1 fF on zn,
+       and 7.5 fF on s1 against 7.1 fF on s2. d1's track lay beside vbc, the ABBA rows gave d1 two
+       drain contacts in the input row and in the load row, and zp's track was twice as long as zn's
+       and ran beside vq and sp5.
+     - medium
+     - The load row is the mirror of the input row (d2 at its ends), so d1 and d2 have three contacts
+       each. d1 and d2 run between ctrl and ctrlg, zp and zn on tracks with no neighbour along their
+       length, and s2 and zn are drawn as long as s1 and zp. ``make extract`` prints every drawn cell's
+       pairs. In the CI run of 504e328 the pairs differ by 0.2 % (inp/inn), 4.0 % (s1/s2), 1.2 %
+       (d1/d2), 0.6 % (zp/zn) and 0.0 % (outp/outn).
+     - ``make extract``; figures in the README

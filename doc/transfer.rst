@@ -16,8 +16,11 @@ benches/transfer.sp simulates the whole modulator in the harness of the ``top`` 
 sampler's flops are schematics with their estimated wire capacitance. The 200 MHz sampler clock is held
 low, so the flops load y without switching.
 
-Each run starts from the loop's balanced operating point at u = 0, and the nudge of the ``top`` bench
-(u = 0.025 from 10 to 120 ns) starts the limit cycle. At 0.5 us the input steps to u with a 10 ns edge.
+Each run started from the loop's balanced operating point at u = 0, and the nudge of the ``top`` bench
+(u = 0.025 from 10 to 120 ns) started the limit cycle. At 0.5 us the input stepped to u with a 10 ns edge.
+The bench has since been changed to start from the supply ramp with ``uic`` and to step at the 20 us
+start-up bound, and the cells other than the op-amp have been drawn. The sweep below was not run again
+after those changes.
 The step settles with a time constant of R1 C1 R3/R4, 1.4 us at tt, so the first 12 us after it are
 not read. The window that follows lasts 12 us/(1 - u^2), which holds 10 to 11 whole periods at every
 input. D and f are the means over the whole periods in that window, read by ``frequency_and_duty`` of

@@ -25,3 +25,9 @@ in a known direction. The duty cycle is within 0.001 of 0.5 from the fourth peri
 ss_1v62_125, against the seventh after the held kick. The operating point is still reached through gmin
 stepping. Nodesets at the balanced point made Newton's method converge on its own in 10 of the 40 cases
 only, so none were added.
+
+Later runs. The CI run of ddbd435 logged "Transient op started" and "Transient op finished
+successfully" in ``top`` at ss_1v62_m40 and in 20 of its 60 mismatch samples (19 at ss_1v62_m40, 1 at
+ss_1v62_125), after gmin and source stepping had failed. The statement above held only for the runs it
+names. The whole-loop benches no longer solve an operating point. They start from the supply ramp with
+``uic``, as the chip does, and the loop starts by itself (case 21 of doc/design_review.rst).

@@ -2,10 +2,12 @@
 
     python3 -m drawnasync.walltime [FOLDER]
 
-A run's folder (FOLDER/CONFIG/.../spec/BENCH/CORNER[/SAMPLE]) holds run.sp, written when it starts,
-and run.log, written until it ends, so the difference of their modification times is the run's wall
-time. FOLDER defaults to build/signoff. Prints a table of each configuration's benches with their
-count of runs, the longest run and the sum of all runs, and fails where no run is found.
+A run of a deck (FOLDER/CONFIG/spec/BENCH/CORNER[/SAMPLE]) leaves run.log.cmd when it starts and
+run.log, written until it ends, and a command bench leaves command.log.cmd and command.log, so the
+difference of their modification times is the run's wall time. A planted fault's whole run
+(FOLDER/CONFIG/faults/NAME) leaves run.log.cmd and run.log in the same way. FOLDER defaults to
+build/signoff. Prints a table of each configuration's benches and faults with their count of runs, the
+longest run and the sum of all runs, and fails where no run is found.
 """
 
 import sys
@@ -16,14 +18,15 @@ from pathlib import Path
 def runs(folder):
     """(configuration, bench, seconds) of every run under folder."""
     found = []
-    for log in sorted(Path(folder).glob("*/spec/*/**/run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.is_file():
-            deck = log.with_name("run.log.cmd")
-        if not deck.is_file():
+    logs = [*Path(folder).glob("*/spec/*/**/run.log"), *Path(folder).glob("*/spec/*/**/command.log"),
+            *Path(folder).glob("*/faults/*/run.log")]
+    for log in sorted(logs):
+        started = log.with_name(log.name + ".cmd")
+        if not started.is_file():
             continue
         parts = log.relative_to(folder).parts
-        found.append((parts[0], parts[2], max(0.0, log.stat().st_mtime - deck.stat().st_mtime)))
+        bench = parts[2] if parts[1] == "spec" else f"fault {parts[2]}"
+        found.append((parts[0], bench, max(0.0, log.stat().st_mtime - started.stat().st_mtime)))
     return found
 
 

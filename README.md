@@ -27,14 +27,15 @@ section 6.2.
 | `integrator1`, `integrator2` | spice/integrator.spice | inp inn refp refn outp outn vcm ibias vdd vss | op-amp with R1 = R2 = 200 kOhm, C1 = 8 pF; R3 = 200 kOhm, R4 = 230 kOhm, C2 = 16 pF |
 | `comparator` | spice/comparator.spice | inp inn y yb vrefl ibias vdd vss | preamp with cross-coupled load, rail-to-rail output stage, inverters; hysteresis from a resistor ratio referred to vrefl |
 | `dac_switch` | spice/dac_switch.spice | y yb vrefh vrefl outp outn vdd vss | four transmission gates; y high gives outp = vrefh |
-| `bias` | spice/bias.spice | vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vss | beta multiplier on res_high_po with a latching start-up, three 10 uA outputs, 0.8 V divider |
+| `bias` | spice/bias.spice | vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vdd_start vss | beta multiplier on res_high_po with a latching start-up on its own supply pin vdd_start (joined to vdd in adsm), three 10 uA outputs, 0.8 V divider |
 | `adsm` | spice/adsm.spice | vinp vinn vrefh vrefl y yb vdd vss | top level of the blocks above |
 | `adsm_digital` | rtl/adsm_digital.sv, rtl/sampler.sv, rtl/decimator.sv | clk rst_n y data[40:0] valid | two-flop synchroniser and Hogenauer sinc-cubed decimator by 10000 |
 
 Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas. The
-op-amp is drawn (see Layout below) and every bench simulates both op-amps from its extracted netlist,
-with capacitance only. The other cells are still schematics, in which each internal net carries an
-estimated wire capacitance (`cw_*`).
+op-amp, comparator, DAC switch and bias cells are drawn (see Layout below), and every bench simulates
+them from their extracted netlists, with capacitance only. The integrators' resistors and capacitors and
+the wiring between the blocks are still schematics, in which each net carries an estimated wire
+capacitance (`cw_*` in spice/integrator.spice and spice/adsm.spice).
 
 The half hysteresis is Vh = vrefl x Rin/Rf = 0.4 V x 50 kOhm/400 kOhm = 50 mV at the comparator's pins.
 It depends on the reference and on a ratio of one resistor type, so the limit-cycle frequency
@@ -43,87 +44,116 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 
 ## Results
 
-The figures below were printed by the `signoff run` of both configurations in signoff/ in one CI run
-(`.ci/run` on a clean clone of commit 9b5ecfe), in build/signoff/drawnasync/ and build/signoff/opamp/.
-Both ended SIGNOFF PASS. Both op-amps are the extracted layout in every transistor-level figure. The
-comparator, DAC switches, bias and sampler flops are schematics. The worst value over the corners named
-is given, with the corner where it occurs. doc/datasheet.rst has every row with its min, typical and
-max, written from the same run by `make datasheet`.
+The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
+(`.ci/run` with an empty HOME on a clean clone of commit 504e328), in build/signoff/NAME/. All five ended
+SIGNOFF PASS. The op-amps, comparator, DAC switches and bias are their extracted layouts in every
+transistor-level figure. The integrators' resistors and capacitors, the wiring between the blocks and
+the sampler flops are schematics. The worst value over the corners named is given, with the corner where
+it occurs. doc/datasheet.rst has every row with its min, typical and max, written from the same run by
+`make datasheet`.
 
 | figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.987 MHz at tt; 0.744 (ss_1v62_125) to 1.321 (ff_1v98_m40) MHz | all five | `top`, extracted op-amps |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7490 (ff_1v98_125) to 0.7498 | all five | `top`, extracted op-amps |
-| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2502 to 0.2510 (ff_1v98_125) | all five | `top`, extracted op-amps |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00014 (tt_1v80_27) | all five | `top`, extracted op-amps |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0052 (ss_1v62_m40) | ss_1v62_m40, ss_1v62_125 | `mismatch`, extracted op-amps |
-| analog supply power, zero input | at most 2.6 mW | 0.698 mW | tt_1v80_27 | `top`, extracted op-amps |
-| op-amp 1 DC gain, integrator load | at least 60 dB | 71.8 dB | ss_1v62_125 | `loop1`, extracted (both configurations) |
-| op-amp 1 unity-gain bandwidth | at least 15 MHz | 20.6 MHz | ss_1v62_125 | `loop1`, extracted |
-| phase margin, differential loops | at least 45 deg | 67.9 (loop 1), 67.3 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, extracted |
-| phase margin, CMFB loops | at least 45 deg | 61.3 (loop 1), 61.0 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, extracted |
-| bias settling after 1 us and 10 ms supply ramps | at most 10 us | 0.19 us (ss_1v62_m40) | all five | `startup`, schematic |
-| bias running current | 5 to 15 uA | 6.05 (ss_1v62_m40) to 13.26 (ff_1v98_125) uA | all five | `startup`, schematic |
-| comparator half hysteresis | 45 to 55 mV | 50.02 to 50.28 mV | all five | `comparator`, schematic |
-| comparator delay at 0.5 V/us | 1 to 40 ns | 7.4 to 12.4 ns (ss_1v62_m40) | all five | `comparator`, schematic |
-| DAC switch on-resistance | at most 2 kOhm | 1.40 kOhm (ss_1v62_m40) | all five | `comparator`, schematic |
-| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.751 to 0.752 | all five | `top`, extracted op-amps |
-| model f0 against the transistors' | at most 5 % | 0.93 % (ss_1v62_125), 0.65 % at tt | all five | `model`, model fitted at the corner |
-| model f0 | 0.6 to 1.5 MHz | 0.752 (ss_1v62_125) to 1.333 (ff_1v98_m40) MHz | all five | `model` |
-| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.25 dB (ss_1v62_125), 61.42 dB (ss_1v62_m40) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.952 MHz at tt; 0.721 (ss_1v62_125) to 1.267 (ff_1v98_m40) MHz | all five | `top`, cells extracted |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7490 (ff_1v98_125) to 0.7498 | all five | `top`, cells extracted |
+| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2502 to 0.2509 (ff_1v98_125) | all five | `top`, cells extracted |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00019 (ss_1v62_m40) | all five | `top`, cells extracted |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0053 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, cells extracted |
+| start-up of the modulator from the supply ramp | at most 20 us | 13.9 us at tt; 10.5 (ff_1v98_125) to 18.1 (ss_1v62_m40) us | all five | `top`, cells extracted |
+| analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, cells extracted |
+| op-amp 1 DC gain, integrator load | at least 60 dB | 71.6 dB (72.1 dB in signoff/opamp.toml) | ss_1v62_125 | `loop1`, op-amp and bias extracted |
+| op-amp 1 unity-gain bandwidth | at least 15 MHz | 19.7 MHz | ss_1v62_125 | `loop1`, op-amp and bias extracted |
+| phase margin, differential loops | at least 45 deg | 67.6 (loop 1, ff_1v98_m40), 67.1 (loop 2, ff_1v98_125) | all five | `loop1`, `loop2`, op-amp and bias extracted |
+| phase margin, CMFB loops | at least 45 deg | 61.2 (loop 1), 60.9 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, op-amp and bias extracted |
+| bias settling after 1 us and 10 ms supply ramps | at most 10 us | 0.25 us (ss_1v62_m40) | all five | `startup`, bias extracted |
+| bias running current | 5 to 15 uA | 5.50 (ss_1v62_m40) to 13.21 (ff_1v98_125) uA | all five | `startup`, bias extracted |
+| comparator half hysteresis | 45 to 55 mV | 50.33 to 50.64 mV | all five | `comparator`, comparator, DAC switches and bias extracted |
+| comparator delay at 0.5 V/us | 1 to 40 ns | 11.6 to 21.5 ns (ss_1v62_m40) | all five | `comparator`, extracted |
+| DAC switch on-resistance | at most 2 kOhm | 1.38 kOhm (ss_1v62_m40) | all five | `comparator`, extracted |
+| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.750 to 0.753 | all five | `top`, cells extracted |
+| model f0 against the transistors' | at most 5 % | 0.67 % (ss_1v62_m40), 0.34 % at tt | all five | `model`, fitted at the corner on the extracted cells |
+| model f0 | 0.6 to 1.5 MHz | 0.726 (ss_1v62_125) to 1.270 (ff_1v98_m40) MHz | all five | `model` |
+| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.36 dB (ss_1v62_m40), 61.51 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
 | decimator words differing from the model's | 0 | 0 of 40 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | unknown output bits after reset | 0 | 0 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | setup and hold slack, slow corner (ss_100C_1v60, 5 % derate) | at least 0 ns | 0.123 ns, 0.579 ns | flow corners | `flow`, routed |
 | setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 0.734 ns, 0.255 ns | flow corners | `flow`, routed |
 | routed DRC violations | 0 | 0 (2891 cells) | | `flow`, routed |
-| op-amp area | reported | 9394 um² (157 x 60 um) | | `signoff run signoff/opamp.toml`, layout |
+| drawn cells' DRC, LVS and own row | 0 errors, match | 0 errors in KLayout and Magic, LVS matched, rows met | tt_1v80_27, ss_1v62_125, ff_1v98_m40 | signoff/opamp.toml, comparator.toml, dac_switch.toml, bias.toml |
 
-The model's SNDR at the ff corners, which no row judges, is 58.7 to 58.9 dB, because f0 is higher there.
-`make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on transistors. D stayed within
-0.00075 of (1 + u)/2 and f/f0 within 0.003 of 1 - u^2 (doc/transfer.rst).
+The model's SNDR at the ff corners, which no row judges, is 59.0 to 59.6 dB, because f0 is higher there.
+`make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on transistors, before the
+comparator, DAC switches and bias were drawn. D stayed within 0.00075 of (1 + u)/2 and f/f0 within
+0.003 of 1 - u^2 (doc/transfer.rst). The sweep was not repeated on the extracted cells.
 
-The `loop1`, `loop2` and `comparator` benches take their bias current from the bias cell at each corner,
-so their figures follow the 6 to 13 uA that it delivers there. The `top` and `mismatch` benches start
-from the loop's balanced operating point, the only DC solution of a loop with negative feedback at DC,
-with the comparator at its threshold and the DAC switches half on. A 100 ns nudge at u = 0.025 starts
-the limit cycle. Each duty cycle at u = +-0.5 is read over the last 8 us of an 18 us stretch, after the
-step from the previous level has settled.
+The `top`, `mismatch` and `zero_input` benches and the transfer sweep start the modulator as the chip
+starts. vdd, the references and the input common mode ramp from 0 V over 1 us, the transient starts
+with `uic`, and no operating point is solved, so their run logs say "Operating point simulation skipped
+by 'uic'" and none holds "Transient op". The loop starts by itself. The start-up time is read from the
+start of the ramp to the first of three periods within 1 % of the settled f0 and 0.001 of the settled
+duty cycle, and no window of these benches opens before the 20 us bound. `top` holds u = 0 until
+28.5 us and reads it over the last 8 us, then holds u = +0.5 and u = -0.5 for 18 us each, read over
+their last 8 us after the step has settled. `mismatch` reads 8 periods from the first rising edge after
+20 us. The `loop1`, `loop2` and `comparator` benches take their bias current from the extracted bias
+cell at each corner, so their figures follow the 5.5 to 13.2 uA that it delivers there.
 
-ngspice reaches the operating point of `top` and `mismatch` through true gmin stepping, which their run
-logs show. signoff notes it there as "converged only by ngspice's transient fallback". The fallback's
-own message ("Transient op started") does not occur in those logs, so the note is not taken as a fault.
+Compared with the schematics, the extracted comparator is slower (11.6 to 21.5 ns against 7.4 to
+12.4 ns), and the drawn bias cell delivered 10 % less current at first (7.8 against 8.7 uA at tt),
+because its fingered devices do not behave exactly as the single wide devices of the schematic. xr1
+was shortened from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again
+(8.2 uA at tt). With both, f0 at tt fell from 0.987 to 0.952 MHz.
 
-The shortest bench of each block and `top` were also run at six crossings of process, supply,
-temperature and passives (`make crossings`). Every row was met there, as recorded in doc/crossings.rst.
+The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
+and passives (`make crossings`) before the cells were drawn. Every row was met there, as recorded in
+doc/crossings.rst. The crossings were not run again on the extracted cells.
 
 ## Layout
 
 ![op-amp layout](doc/opamp_layout.png)
 
-The first op-amp, with its CMFB and Miller capacitors, is drawn by one klayout.db script,
-layout/opamp.py (`make layout`, which writes build/layout/opamp.gds and doc/opamp_layout.png). The
-PMOS devices sit in one n-well row, the NMOS devices and the resistor arrays in a p-tap ring below a
-met2 routing channel, and the four MIM capacitors in a row beside the PMOS devices.
+Every active cell is drawn by one short klayout.db script under layout/ (`make layout`, which writes
+build/layout/CELL.gds and doc/CELL_layout.png). The scripts share the drawing primitives of
+layout/primitives.py (boxes, cuts, vias, contact columns, transistor islands, tap rings, resistor
+stripes, MIMs, a met2 channel for the drops of each row, labels and the picture), and each places its
+own devices and wires. Every device group sits in a tap ring, and every port is labelled on metal in
+the cell's top level. The pictures of the other cells are doc/comparator_layout.png,
+doc/dac_switch_layout.png and doc/bias_layout.png.
 
-| group | arrangement |
-|---|---|
-| input pair xm1/xm2 with cascodes xm1c/xm2c | one common-centroid (ABBA) row with lvt dummies at both ends |
-| PMOS loads xm3a/xm4a | ABBA with dummies; xm3b/xm4b a mirrored pair |
-| CMFB pair xmc1/xmc2 | ABBA with dummies |
-| output devices xm6/xm7, xm8/xm9 | symmetric about the pairs |
-| CMFB sense resistors | the two chains in ABBA order between dummy stripes, each 49 um unit as four stripes in series |
-| Miller resistors and MIM capacitors | mirrored pairs, the MIMs in one symmetric row |
+| cell | script | matched groups and how |
+|---|---|---|
+| `opamp` | layout/opamp.py | input pair xm1/xm2 with cascodes in one common-centroid row d1 [1c 1 2 2c 2c 2 1 1c] d1, PMOS loads xm3a/xm4a as its mirror d2 [4a 3a 3a 4a] d2, CMFB pair ABBA, all with dummies; sense resistor chains in ABBA order between dummy stripes; Miller resistors and MIMs as mirrored pairs |
+| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; diode loads [4 3 3 4] and cross-coupled pair [5 6 6 5] interdigitated over it; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches and output stage symmetric; y leaves at the top edge and yb at the bottom edge, away from inp and inn on the far side |
+| `dac_switch` | layout/dac_switch.py | the two gates into outn are the mirror image of the two into outp about the cell's centre, with y and yb exchanged and crossing at the centre; vrefh and vrefl on 0.8 um met2 |
+| `bias` | layout/bias.py | mirror xm3/xm4 and copies xm5 to xm7 in one interdigitated row of 8/4 fingers with dummies; xm2 as four units of xm1 in a B B A B B row with dummies; xr1 folded into six stripes between dummy stripes; the vcm divider's halves interleaved A B B A A B between dummies; the start-up latch in its own ring, with its two MIMs over its PMOS |
 
-signoff/opamp.toml (kind analog, including the locked signoff/opamp.limits.toml) signs off the drawn
-op-amp alone: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match by Magic and
-netgen, and the DC gain row on the extracted netlist in `loop1`. Antenna and density rules are not run.
-`make extract` extracts the op-amp (build/extracted/opamp.spice) and reruns `loop1` on it.
+Each cell has a configuration of kind analog of its own (signoff/opamp.toml, including the locked
+signoff/opamp.limits.toml; signoff/comparator.toml, signoff/dac_switch.toml and signoff/bias.toml,
+whose limits are the project's own). Each requires zero DRC errors in the kit's KLayout deck and in
+Magic's rules, an LVS match by Magic and netgen, and one row on that cell alone, extracted, at
+tt_1v80_27, ss_1v62_125 and ff_1v98_m40. Antenna and density rules are not run. `make extract`
+extracts every drawn cell into build/extracted/, prints the wiring capacitance of its matched pairs and
+reruns its shortest bench on the extraction at CORNER.
+
+The figures below are from the same CI run: area and wiring capacitance from each cell's own
+configuration, and the capacitance of each matched pair of nets summed over every extracted capacitor
+on that net (`python3 -m drawnasync.wiring` on build/signoff/CELL/netlists/CELL.spice, as
+`make extract` prints it).
+
+| cell | area (um²) | wiring (fF) | matched pairs, fF each and difference |
+|---|---|---|---|
+| `opamp` | 9487.6 | 622.5 | inp/inn 6.1/6.0 (0.2 %), s1/s2 7.7/8.0 (4.0 %), d1/d2 45.8/45.3 (1.2 %), zp/zn 77.7/77.2 (0.6 %), outp/outn 111.5/111.5 (0.0 %) |
+| `comparator` | 3173.3 | 231.8 | inp/inn 4.1/4.0 (2.0 %), gp/gn 16.7/17.0 (1.7 %), outa/outb 21.2/21.7 (2.6 %), fbp/fbn 7.9/7.9 (0.7 %), y/yb 15.8/16.1 (2.1 %) |
+| `dac_switch` | 121.5 | 33.6 | outp/outn 5.6/5.6 (0.0 %), y/yb 6.4/6.3 (1.2 %) |
+| `bias` | 3118.6 | 264.9 | none differential; its current outputs ibias_op1, ibias_op2 and ibias_cmp (8.2, 5.4 and 7.7 fF) feed diode loads, where the capacitance does not set the current |
+
+The op-amp's area grew from 9394 to 9488 um² when its channel gained a track to give each pair like
+neighbours. The drawn cells add up to 25 510 um², with the op-amp and the DAC switch counted twice.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make test` | the pytest cases, the op-amp layout, then `signoff run` on every configuration in signoff/ |
+| `make test` | makes build/venv on first use, runs the pytest cases, draws every cell, then `signoff run` on every configuration in signoff/ at once, each into build/logs/ |
 | `make sim CORNER=ss_1v62_m40` | the whole modulator in ngspice, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
@@ -131,8 +161,8 @@ netgen, and the DC gain row on the extracted netlist in `loop1`. Antenna and den
 | `make decimator` | the Icarus bench of the sampler and decimator against the model's decimator, and the reset test |
 | `make flow` | the stock OpenROAD flow on the sampler and decimator, with setup and hold slack at both corners and the routed DRC count |
 | `make vectors` | rewrites the decimator bench's vectors in tests/cases/ from the behavioural model |
-| `make layout` | build/layout/opamp.gds and doc/opamp_layout.png from layout/opamp.py (needs the klayout Python module) |
-| `make extract CORNER=ss_1v62_125` | extraction of the drawn op-amp, then `loop1` on it, printing gain, UGBW and both phase margins |
+| `make layout` | build/layout/CELL.gds and doc/CELL_layout.png from every script under layout/ |
+| `make extract CORNER=ss_1v62_125` | extraction of every drawn cell, the capacitance of its matched pairs, then its shortest bench on the extraction (`loop1`, `comparator`, `comparator`, `startup`); `make extract-bias` does one cell |
 | `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
 | `make -j3 transfer` | the whole modulator on transistors at tt_1v80_27 for u = -0.8 to +0.8 in steps of 0.1 (plots/drawnasync.toml) |
 | `make plots` | doc/transfer.png, doc/limit_cycle.png and doc/loop_gain.png from the transfer runs and the extracted op-amp's loop gain |
@@ -140,36 +170,74 @@ netgen, and the DC gain row on the extracted netlist in `loop1`. Antenna and den
 
 Corners are tt_1v80_27, ss_1v62_m40, ss_1v62_125, ff_1v98_m40 and ff_1v98_125, with res and cap high
 at ss and low at ff. The model, the plots and the datasheet's tables are Python (numpy and numba, and
-matplotlib for the pictures). CI installs numpy, numba, pytest and klayout. matplotlib is needed only
-for `make model-sndr`, `make plots` and `make transfer`'s plot, which CI does not run.
+matplotlib for the pictures). The first target that needs Python makes build/venv with numpy, numba,
+pytest, klayout and matplotlib, so `make sim` and `make test` on a fresh clone need no other set-up.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges every bench against the locked limits
 (signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml, and signoff/opamp.limits.toml,
-included by signoff/opamp.toml). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list of open items, signoff/pending, which CI prints. In the
-CI run above both configurations ended SIGNOFF PASS, and signoff/pending holds no row.
+included by signoff/opamp.toml) and, for the other drawn cells, against the project's own rows in
+signoff/comparator.toml, signoff/dac_switch.toml and signoff/bias.toml. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
+signoff/pending, which CI prints.
 
-The `model`, `decimator` and `flow` benches are commands of the project's own. signoff takes their
-figures as printed. `model` runs its block decks and the short transistor transient through the corner's
+signoff/drawnasync.toml lists the four drawn cells with their layouts, so every bench simulates them
+from their extractions, and lists the project's own rows beside the locked ones (the start-up of the
+whole modulator, the nominal zero-input duty cycle, the bias current and leak, the op-amps' tail
+headroom, the comparator's hysteresis, delay and levels, and the DAC switch resistance). The `model`,
+`decimator` and `flow` benches are commands of the project's own. signoff takes their figures as
+printed. `model` runs its block decks and the short transistor transient through the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so its figures come from simulations at the same corner in the
-same run. `flow` runs the stock flow on up to four cores, because signoff sets OMP_NUM_THREADS=1, which
-nproc follows.
+same run, on the same extracted cells. `flow` runs the stock flow on up to four cores, because signoff
+sets OMP_NUM_THREADS=1, which nproc follows.
 
 | planted fault | patch | caught by |
 |---|---|---|
-| start-up injector with its gate on vdd | tests/faults/dead_startup.patch | row `bias_startup` (`startup` bench) |
+| start-up injector with its gate on vdd, in schematic and layout | tests/faults/dead_startup.patch | row `bias_startup` (`startup` bench on the extracted bias) |
+| start-up latch's xm10 source drawn on vdd in place of vdd_start | tests/faults/bias_latch_source.patch | LVS of signoff/bias.toml |
 | CMFB sense and vcm reference swapped on the CMFB pair, in schematic and layout | tests/faults/cmfb_polarity.patch | row `opamp1_cmfb_phase_margin` (`loop1` bench on the extracted op-amp) |
 | via to one Miller capacitor's top plate left out of the layout script | tests/faults/miller_via.patch | LVS of signoff/opamp.toml |
-| comparator's hysteresis feedback level taken from vrefh in place of vrefl (Vh near 130 mV) | tests/faults/comparator_level.patch | row `comparator_hysteresis` (`comparator` bench), and row `model_limit_cycle`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench) |
+| comparator's hysteresis feedback level taken from vrefh in place of vrefl, in schematic and layout (Vh 113 to 153 mV) | tests/faults/comparator_level.patch | row `comparator_hysteresis` (`comparator` bench), and row `model_limit_cycle`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench) |
+| one Rf unit of the comparator's p side bridged by an li strap (Rf 350 in place of 400 kOhm) | tests/faults/comparator_rf_bridge.patch | LVS of signoff/comparator.toml |
+| gate nets of the DAC switch's gates from vrefh exchanged in the layout table | tests/faults/dac_gate_swap.patch | LVS of signoff/dac_switch.toml |
 | registered carry between the decimator's integrator parts dropped | tests/faults/decimator_carry.patch | row `decimator_bench` (`decimator` bench) |
 
-CI (`.ci/run`) installs numpy, numba, pytest and klayout in build/venv and runs `make test`. It needs
-ngspice, signoff, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts
-under FLOW_HOME and the sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is
-missing. `make test` took 1394 s in the CI run above on an 8-core machine (1072 s for the benches of
-signoff/drawnasync.toml, the flow among them, and 301 s for its planted faults).
+CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs ngspice, signoff, Magic,
+netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
+sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
+
+CI on a clean clone of commit 504e328 with an empty HOME took 2065 s on an 8-core machine, all five
+configurations running at once. signoff/drawnasync.toml took 2027 s (1598 s of benches and 428 s of
+planted faults), and each drawn cell's configuration between 18 and 310 s. The wall time of every bench,
+from the files that each run left (`python3 -m drawnasync.walltime`, which .ci/run prints at its end):
+
+| configuration | bench | runs | longest run (s) | all runs (s) |
+|---|---|---|---|---|
+| drawnasync | top | 5 | 1390 | 6123 |
+| drawnasync | mismatch | 60 | 57 | 2414 |
+| drawnasync | flow | 1 | 529 | 529 |
+| drawnasync | comparator | 5 | 97 | 467 |
+| drawnasync | startup | 5 | 86 | 402 |
+| drawnasync | model | 5 | 87 | 395 |
+| drawnasync | loop1 | 5 | 3 | 12 |
+| drawnasync | loop2 | 5 | 3 | 10 |
+| drawnasync | decimator | 1 | 8 | 8 |
+| drawnasync | fault comparator_level_model | 1 | 425 | 425 |
+| drawnasync | fault comparator_level | 1 | 415 | 415 |
+| drawnasync | fault dead_startup | 1 | 365 | 365 |
+| drawnasync | fault cmfb_polarity | 1 | 10 | 10 |
+| drawnasync | fault decimator_carry | 1 | 8 | 8 |
+| bias | startup | 3 | 222 | 526 |
+| bias | fault latch_source | 1 | 1 | 1 |
+| comparator | comparator | 3 | 139 | 341 |
+| comparator | fault comparator_rf_bridge | 1 | 2 | 2 |
+| dac_switch | comparator | 3 | 147 | 363 |
+| dac_switch | fault dac_gate_swap | 1 | 1 | 1 |
+| opamp | loop1 | 1 | 9 | 9 |
+| opamp | fault miller_via | 1 | 3 | 3 |
+
+`top` is the critical path: its five corners run side by side for about 23 minutes.
 
 ## Documents
 
