@@ -184,9 +184,9 @@ Start-up
 
 The modulator needs no reset or start signal. The benches that run the whole loop start it as the chip
 starts, from a 1 us ramp of vdd, the references and the input common mode, with no operating point
-solved first. The bias cell's latch starts the beta multiplier within about 0.3 us, the op-amps'
-outputs recover from near vss once their summing nodes have charged, and after a first period of a
-few microseconds the duty cycle settles, its error halving from one period to the next. The start-up
+solved first. The bias cell's latch starts the beta multiplier within about 0.3 us of the ramp's end,
+the op-amps' outputs recover from near vss within a few microseconds, and after a first period of
+about 5 us the duty cycle settles, its error halving from one period to the next. The start-up
 time is read from the start of the ramp to the first of three periods within 1 % of the settled f0 and
 0.001 of the settled duty cycle. It is bounded at 20 us, and every figure of the whole-loop benches is
 read after that bound.

@@ -244,9 +244,10 @@ run named.
      - medium
      - ``top``, ``mismatch``, ``zero_input`` and the transfer sweep start from the supply ramp with
        ``uic`` and solve no operating point. The loop starts by itself, without the nudge of case 14.
-       At ss_1v62_m40 both op-amps' outputs sit near 0 V until the summing nodes have charged (about
-       2.5 us for op-amp 1 and 4 us for op-amp 2), the first period lasts 5.8 us, and D is then within
-       0.001 of its settled value from 18.1 us (``signoff sim`` of ``top``, all four cells extracted).
+       At ss_1v62_m40 all four op-amp outputs sit near 0 V from about 1.5 us, until 2.5 us (op-amp 1)
+       and 4 us (op-amp 2) (transfer bench at u = 0, with the bias cell still a schematic). In ``top``
+       with all four cells extracted, the first period lasts 5.8 us and D is within 0.001 of its
+       settled value from 18.1 us.
      - run logs of ``top`` and ``mismatch`` ("Operating point simulation skipped by 'uic'")
    * - 22
      - ``make signoff`` left out every configuration named signoff/dev_*, so such a file would never
