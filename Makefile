@@ -14,7 +14,7 @@ CROSSING_BENCHES := loop1 loop2 comparator startup top
 
 POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p0.6 p0.7 p0.8
 
-.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings layout extract model-sndr datasheet clean
+.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings steps layout extract model-sndr datasheet clean
 
 test: pytest signoff
 
@@ -77,6 +77,23 @@ build/crossings/%.log: FORCE layout
 	-signoff sim crossings/drawnasync.toml $(CROSSING_BENCHES) --corner $* -D corner=$* > $@ 2>&1
 	@grep -E "^[a-z0-9]+ $*:" $@ || true
 
+# the whole-loop benches at their 4 ns maximum step and at a quarter of it, outside CI; every run
+# goes even when one fails, then the comparison fails on a missing figure or one that moved too far
+STEP_BENCHES := top mismatch sampler
+STEP_CORNERS := tt_1v80_27 ss_1v62_m40
+STEP_RUNS := $(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),$(bench).$(corner)))
+
+steps: $(STEP_RUNS:%=build/steps/%.coarse.log) $(STEP_RUNS:%=build/steps/%.fine.log)
+	PYTHONPATH=python $(PYTHON) -m drawnasync.steps $(CONFIG) build/steps | tee build/steps/table.md
+
+build/steps/%.coarse.log: FORCE layout
+	@mkdir -p build/steps
+	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-coarse > $@ 2>&1
+
+build/steps/%.fine.log: FORCE layout
+	@mkdir -p build/steps
+	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-fine --at tmax=1e-9 > $@ 2>&1
+
 # transfer sweep and plots, outside CI (plots need matplotlib)
 .PHONY: transfer plots
 
@@ -98,20 +115,26 @@ build/plots/bode1.log: FORCE layout
 
 FORCE:
 
-LAYOUTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
+# the whole modulator places the leaf cells' layouts, so its script runs last
+LEAVES := $(filter-out layout/primitives.py layout/adsm.py,$(wildcard layout/*.py))
+LAYOUTS := $(LEAVES) $(wildcard layout/adsm.py)
 
 layout: $(VENV)/ready
 	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 # drawn cells: the configuration that signs each off, its shortest bench and its matched net pairs
-DRAWN := opamp comparator dac_switch bias
+DRAWN := opamp rc1 rc2 comparator dac_switch bias
 BENCH_opamp := loop1
+BENCH_rc1 := rc1
+BENCH_rc2 := rc2
 BENCH_comparator := comparator
 BENCH_dac_switch := comparator
 BENCH_bias := startup
 PAIRS_opamp := inp/inn s1/s2 d1/d2 zp/zn outp/outn
 PAIRS_comparator := inp/inn gp/gn outa/outb fbp/fbn y/yb
 PAIRS_dac_switch := outp/outn y/yb
+PAIRS_rc1 := sump/sumn outp/outn inp/inn refp/refn
+PAIRS_rc2 := sump/sumn outp/outn inp/inn refp/refn
 PAIRS_bias := ibias_op1/ibias_op2 ibias_op1/ibias_cmp
 
 extract: $(DRAWN:%=extract-%)

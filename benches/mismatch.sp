@@ -12,11 +12,13 @@ vinn_src sn 0 pwl(0 0 {tramp} {vcm})
 vclock clk_src 0 0
 
 * 8 periods are read after the 20 us start-up bound, 33 us leaves room for f0 down to 0.7 mhz
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(y)
-tran 2n 33u uic
+tran $&tmax 33u uic
 wrdata mismatch.dat v(y)
 quit
 .endc

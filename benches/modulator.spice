@@ -1,6 +1,10 @@
 * supplies and references ramp up together from 0 v, as on the chip, so no pin sits above an
 * unpowered well. the benches start with uic from this ramp and never solve an operating point.
 .param tramp=1u
+
+* maximum time step of the whole-loop benches with their clock held, shown fine enough by runs at
+* a quarter of it (make steps)
+.param tmax=4n
 vanalog vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 1
 vdigital vdig_src 0 pwl(0 0 {tramp} {vdd})

@@ -15,18 +15,20 @@ vinp_src sp 0 pwl(0 0 {tramp} {vcm} {tzero} {vcm} {tzero+tedge} {vcm+0.2}
 vinn_src sn 0 pwl(0 0 {tramp} {vcm} {tzero} {vcm} {tzero+tedge} {vcm-0.2}
 + {tzero+tstretch} {vcm-0.2} {tzero+tstretch+tedge} {vcm+0.2})
 
-* 200 mhz sampling clock, from the end of the ramp
-vclock clk_src 0 pulse(0 {vdd} {tramp} 100p 100p {0.5/fclk-100p} {1/fclk})
+* clock held low, so the flop loads y without switching. a running 200 mhz clock would set the
+* time step of the whole run, so the sampler bench clocks the flops in a short window of its own.
+vclock clk_src 0 0
 
 .meas tran ianalog avg i(vanalog) from={tzero-8u} to={tzero}
 .meas tran power_mw param='-ianalog*vdd*1e3'
 .csparam tstop={tzero+2*tstretch}
+.csparam tmax={tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(y) v(sp) v(sn) vanalog#branch
-tran 2n $&tstop uic
+tran $&tmax $&tstop uic
 let u = v(sp)-v(sn)
 wrdata top.dat v(y) u
 quit

@@ -16,11 +16,13 @@ vclock clk_src 0 0
 
 .csparam tstop={tstep+tsettle+12u/(1-uin*uin)}
 
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(y) v(sp) v(sn) v(xadsm.out1p) v(xadsm.out1n) v(xadsm.out2p) v(xadsm.out2n)
-tran 2n $&tstop uic
+tran $&tmax $&tstop uic
 let u = (v(sp)-v(sn))/0.8
 wrdata transfer.dat v(y) u v(xadsm.out1p) v(xadsm.out1n) v(xadsm.out2p) v(xadsm.out2n)
 quit

@@ -13,11 +13,13 @@ vclock clk_src 0 0
 
 .csparam tstop={tstop}
 
+.csparam tmax={tmax}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(y)
-tran 2n $&tstop uic
+tran $&tmax $&tstop uic
 wrdata zero_input.dat v(y)
 quit
 .endc

@@ -27,6 +27,39 @@ def nm(value):
     return round(value * 1000)
 
 
+def strings(order, ends, unit):
+    """Series strings of res_high_po units cut into segments and laid out in order.
+
+    order lists (string, stripes) from left to right and ends gives each string's (first, last) net.
+    Each segment continues from the link that the string's segment before it left, so the result
+    reads as names and RES entries for stripes().
+    """
+    total = {string: sum(1 for name, _ in order if name == string) for string in ends}
+    seen, names, res = {}, [], {}
+    for string, count in order:
+        k = seen[string] = seen.get(string, 0) + 1
+        first, last = ends[string]
+        upper = first if k == 1 else f"{string}_{k - 1}"
+        lower = last if k == total[string] else f"{string}_{k}"
+        names.append(f"{string}.{k}")
+        res[names[-1]] = (upper, lower, unit * count, count)
+    return names, res
+
+
+def pack(spans, gap=1200):
+    """Nets onto as few channel tracks as their spans allow, each track from the left."""
+    tracks, ends = [], []
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
+        free = next((k for k, end in enumerate(ends) if end + gap < x0), None)
+        if free is None:
+            tracks.append([])
+            ends.append(0)
+            free = len(tracks) - 1
+        tracks[free].append(net)
+        ends[free] = x1
+    return tracks
+
+
 class Canvas:
     """One top cell, with the device tables that its islands, stripes and MIMs are drawn from.
 
@@ -315,6 +348,103 @@ class Canvas:
     def plate_vias(self, area):
         self.cuts("via3", *area, 200, 600)
 
+    def mim_grid(self, columns, x0, y0, side=28130, gap=2000, strip=2000):
+        """cap_mim_m3_1 units in columns from (x0, y0), each column listed from the bottom as (top plate, bottom plate).
+
+        Neighbouring units on one net share their plates. Dummy strips of capm, strip nm wide, edge
+        the array at the unit gap on one vss frame of met3 over met1, and a met4 patch at each corner
+        ties their tops to it. Each column leaves from its bottom unit through the lower strip, the
+        bottom plate on met2 under it and the top plate on met4 over it, to met3 drops 5.8 um below
+        the array; the right half of the columns is mirrored. Returns the frame's outer box.
+        """
+        pitch, rows = side + gap, len(columns[0])
+
+        def net(c, r, plate):
+            return columns[c][r][plate] if 0 <= c < len(columns) and 0 <= r < rows else None
+
+        def turn(c):
+            quarter = side // 40 * 10
+            return quarter if 2 * c < len(columns) - 1 else side - quarter
+
+        def linked(c, r):
+            # top plates of neighbours in a row are joined only where one of them has no way down its column
+            grounded = lambda c: all(net(c, k, 0) == net(c, r, 0) for k in range(r))
+            return net(c + 1, r, 0) == net(c, r, 0) and not (grounded(c) and grounded(c + 1))
+
+        for c, column in enumerate(columns):
+            for r, nets in enumerate(column):
+                x, y = x0 + c * pitch, y0 + r * pitch
+                self.box("capm", x, y, x + side, y + side)
+                self.box("met3", x - 200, y - 200, x + side + 200, y + side + 200)
+                # Magic counts met4 over the plate as met4 over met3, though the capm shields it in fact,
+                # so the top plate is taken up only by small met4 patches where its leads and links land.
+                middle, lead = side // 20 * 10, turn(c)
+                patches = [(lead, 1000)] * (r == 0 or net(c, r - 1, 0) == nets[0])
+                patches += [(lead, side - 1000)] * (net(c, r + 1, 0) == nets[0])
+                patches += [(1000, middle)] * (c > 0 and linked(c - 1, r))
+                patches += [(side - 1000, middle)] * linked(c, r)
+                for px, py in patches:
+                    self.box("met4", x + px - 700, y + py - 700, x + px + 700, y + py + 700)
+                    self.cuts("via3", x + px - 500, y + py - 500, x + px + 500, y + py + 500, 200, 200)
+                if linked(c, r):
+                    self.box("met4", x + side - 1000, y + middle - 500, x + pitch + 1000, y + middle + 500)
+                if net(c, r + 1, 0) == nets[0]:
+                    self.box("met4", x + lead - 500, y + side - 1000, x + lead + 500, y + pitch + 1000)
+                right, above = net(c + 1, r, 1) == nets[1], net(c, r + 1, 1) == nets[1]
+                if right:
+                    self.box("met3", x + side + 200, y - 200, x + pitch - 200, y + side + 200)
+                if above:
+                    self.box("met3", x - 200, y + side + 200, x + side + 200, y + pitch - 200)
+                if right and above and net(c + 1, r + 1, 1) == nets[1]:
+                    self.box("met3", x + side + 200, y + side + 200, x + pitch - 200, y + pitch - 200)
+
+        # dummy strips on their frame
+        left, bottom = x0, y0
+        right, top = x0 + len(columns) * pitch - gap, y0 + rows * pitch - gap
+        outer = (left - gap - strip - 200, bottom - gap - strip - 200, right + gap + strip + 200, top + gap + strip + 200)
+        self.box("capm", left - gap - strip, bottom - gap - strip, right + gap + strip, bottom - gap)
+        self.box("capm", left - gap - strip, top + gap, right + gap + strip, top + gap + strip)
+        self.box("capm", left - gap - strip, bottom, left - gap, top)
+        self.box("capm", right + gap, bottom, right + gap + strip, top)
+        for layer in ("met3", "met1"):
+            self.box(layer, outer[0], outer[1], outer[2], bottom - gap + 200)
+            self.box(layer, outer[0], top + gap - 200, outer[2], outer[3])
+            self.box(layer, outer[0], outer[1], left - gap + 200, outer[3])
+            self.box(layer, right + gap - 200, outer[1], outer[2], outer[3])
+        for xa in (left - gap - strip, right + gap):
+            xb = xa + strip
+            for edge, facing in ((bottom, 1), (top, -1)):
+                # edge is the side strip's end and the corner square lies beyond it, towards the long strip
+                far = edge - facing * (gap + strip)
+                self.box("met4", xa + 150, far + facing * 150, xb - 150, edge + facing * 1500)
+                self.cuts("via3", xa + 300, min(far + facing * 300, edge - facing * (gap + 300)),
+                          xb - 300, max(far + facing * 300, edge - facing * (gap + 300)), 200, 400)
+                self.cuts("via3", xa + 300, min(edge + facing * 300, edge + facing * 1200),
+                          xb - 300, max(edge + facing * 300, edge + facing * 1200), 200, 400)
+                self.cuts("via3", xa + 300, min(edge - facing * 500, edge - facing * 1500),
+                          xa + 900, max(edge - facing * 500, edge - facing * 1500), 200, 200)
+                self.via("via2", xb - 500, edge - facing * 1400, ["met2"])
+                self.via("via1", xb - 500, edge - facing * 600, ["met1", "met2"])
+                self.box("met2", xb - 650, min(edge - facing * 1400, edge - facing * 600),
+                         xb - 350, max(edge - facing * 1400, edge - facing * 600))
+
+        # the columns' ways down
+        for c, column in enumerate(columns):
+            upper, lower = column[0]
+            x = x0 + c * pitch
+            lead, jumper = x + turn(c), x + side - turn(c)
+            landing = bottom - 5800
+            self.box("met3", jumper - 300, bottom - 620, jumper + 300, bottom)
+            self.via("via2", jumper, bottom - 435, ["met2", "met3"])
+            self.box("met2", jumper - 150, landing, jumper + 150, bottom - 435)
+            self.via("via2", jumper, landing, ["met2", "met3"])
+            self.box("met3", jumper - 400, landing - 400, jumper + 400, landing + 400)
+            self.box("met4", lead - 500, landing - 400, lead + 500, bottom + 1000)
+            self.box("met3", lead - 400, landing - 400, lead + 400, landing + 400)
+            self.cuts("via3", lead - 310, landing - 310, lead + 310, landing + 310, 200, 200)
+            self.drops += [(lower, jumper, landing, "met3"), (upper, lead, landing, "met3")]
+        return outer
+
     # routing
 
     def channel(self, tracks, base, pitch, stack_y=None, reach=None):
@@ -352,6 +482,35 @@ class Canvas:
             for net in group:
                 self.box("met2", spans[net][0] - 300, track_y[net] - 150, spans[net][1] + 300, track_y[net] + 150)
         return track_y, spans
+
+    # instances
+
+    def place(self, name, x, y, turn=0, mirror=False):
+        """An instance of build/layout/NAME.gds, turned by turn * 90 degrees after a mirror about the
+        x axis, with the lower left corner of its box at (x, y); returns its box and its labels as
+        net -> (layer, x, y).
+        """
+        if self.layout.has_cell(name):
+            cell = self.layout.cell(name)
+        else:
+            source = db.Layout()
+            source.read(str(ROOT / f"build/layout/{name}.gds"))
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(source.top_cell())
+        corner = cell.bbox().transformed(db.Trans(turn, mirror, 0, 0)).p1
+        trans = db.Trans(turn, mirror, x - corner.x, y - corner.y)
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        pins = {}
+        for layer, datatype in TEXT.values():
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            metal = next(name for name, pair in TEXT.items() if pair == (layer, datatype))
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    point = trans * db.Point(shape.text.x, shape.text.y)
+                    pins[shape.text.string] = (metal, point.x, point.y)
+        return cell.bbox().transformed(trans), pins
 
     # output
 

@@ -1,46 +1,5 @@
-* resistor units
-.subckt poly_10k a b vss
-xr a b vss sky130_fd_pr__res_high_po_0p69 l=20.12 $ 10 kohm unit, 0.69 um wide for matching
-.ends poly_10k
-
-.subckt poly_100k a b vss
-x1 a n1 vss poly_10k
-x2 n1 n2 vss poly_10k
-x3 n2 n3 vss poly_10k
-x4 n3 n4 vss poly_10k
-x5 n4 n5 vss poly_10k
-x6 n5 n6 vss poly_10k
-x7 n6 n7 vss poly_10k
-x8 n7 n8 vss poly_10k
-x9 n8 n9 vss poly_10k
-x10 n9 b vss poly_10k
-.ends poly_100k
-
-.subckt poly_200k a b vss
-x1 a mid vss poly_100k
-x2 mid b vss poly_100k
-.ends poly_200k
-
-.subckt poly_230k a b vss
-x1 a n1 vss poly_100k
-x2 n1 n2 vss poly_100k
-x3 n2 n3 vss poly_10k
-x4 n3 n4 vss poly_10k
-x5 n4 b vss poly_10k
-.ends poly_230k
-
-* capacitor unit
-.subckt mim_1p6 top bottom
-xc top bottom sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13 $ 1.6 pf unit
-.ends mim_1p6
-
-.subckt mim_8p top bottom
-x1 top bottom mim_1p6
-x2 top bottom mim_1p6
-x3 top bottom mim_1p6
-x4 top bottom mim_1p6
-x5 top bottom mim_1p6
-.ends mim_8p
+.include rc1.spice
+.include rc2.spice
 
 * first integrator, r1 = r2 = 200 kohm, c1 = 8 pf
 .subckt integrator1 inp inn refp refn outp outn vcm ibias vdd vss
@@ -49,17 +8,8 @@ xcore inp inn refp refn outp outn sump sumn sump sumn vcm ibias vdd vss integrat
 
 * the op-amp inputs xp and xn are ports of their own so that a testbench can break the loop there
 .subckt integrator1_open inp inn refp refn outp outn sump sumn xp xn vcm ibias vdd vss
-xr1p inp sump vss poly_200k
-xr1n inn sumn vss poly_200k
-xr2p refp sump vss poly_200k
-xr2n refn sumn vss poly_200k
-xc1p sump outp mim_8p
-xc1n sumn outn mim_8p
+xrc inp inn refp refn sump sumn outp outn vss rc1
 xamp xn xp outp outn vcm ibias vdd vss opamp
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
 .ends integrator1_open
 
 * second integrator, r3 = 200 kohm, r4 = 230 kohm, c2 = 16 pf
@@ -68,17 +18,6 @@ xcore inp inn refp refn outp outn sump sumn sump sumn vcm ibias vdd vss integrat
 .ends integrator2
 
 .subckt integrator2_open inp inn refp refn outp outn sump sumn xp xn vcm ibias vdd vss
-xr3p inp sump vss poly_200k
-xr3n inn sumn vss poly_200k
-xr4p refp sump vss poly_230k
-xr4n refn sumn vss poly_230k
-xc2pa sump outp mim_8p
-xc2pb sump outp mim_8p
-xc2na sumn outn mim_8p
-xc2nb sumn outn mim_8p
+xrc inp inn refp refn sump sumn outp outn vss rc2
 xamp xn xp outp outn vcm ibias vdd vss opamp
-cw_sump sump vss 20f
-cw_sumn sumn vss 20f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
 .ends integrator2_open

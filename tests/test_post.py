@@ -1,9 +1,11 @@
+import math
+
 import numpy
 import pytest
 
 from drawnasync import post
-from drawnasync.square import MeasurementError
-from waves import square
+from drawnasync.square import MeasurementError, settled_from, settling_crossing
+from waves import settling, square
 
 VDD = 1.8
 
@@ -170,3 +172,63 @@ def test_top_fails_when_the_loop_never_settles(tmp_path):
     save(tmp_path / "top.dat", stretches(parts), ["time", "v(y)", "u"])
     with pytest.raises(MeasurementError):
         post.top(tmp_path, VDD)
+
+
+def test_settling_crossing_lies_between_whole_periods():
+    time, value = settling(1.0e6, 0.006, 12)
+    settled = settled_from(time, value, 0.54, 1.26, 1.0e6, 0.5)
+    crossing = settling_crossing(time, value, 0.54, 1.26, 1.0e6, 0.5)
+    # errors of 6, 3, 1.5 and 0.75 tolerances: the third period is the last outside
+    assert settled == pytest.approx(3e-6, abs=0.02e-6)
+    assert crossing == pytest.approx(2e-6 + math.log(1.5) / math.log(2) * 1e-6, abs=0.05e-6)
+
+
+def test_settling_crossing_moves_little_where_the_period_figure_jumps():
+    below, above = settling(1.0e6, 0.0038, 12), settling(1.0e6, 0.0042, 12)
+    jump = settled_from(*above, 0.54, 1.26, 1.0e6, 0.5) - settled_from(*below, 0.54, 1.26, 1.0e6, 0.5)
+    move = settling_crossing(*above, 0.54, 1.26, 1.0e6, 0.5) - settling_crossing(*below, 0.54, 1.26, 1.0e6, 0.5)
+    # a larger error settles later by log2 of the ratio of periods, not by a whole period
+    assert jump == pytest.approx(1e-6, abs=0.02e-6)
+    assert move == pytest.approx(math.log2(0.0042 / 0.0038) * 1e-6, abs=0.03e-6)
+
+
+def sampled(time, value, delay=10e-9, start=post.STARTUP_BOUND, period=5e-9):
+    """value as the second flop would give it: sampled at each clock edge from start, two cycles late."""
+    output = numpy.zeros_like(value)
+    clock = numpy.arange(start, time[-1], period)
+    held = numpy.interp(clock, time, value) > VDD / 2
+    index = numpy.searchsorted(clock + delay, time, side="right") - 1
+    running = index >= 0
+    output[running] = VDD * held[index[running]]
+    return output
+
+
+@pytest.mark.parametrize("duty", [0.6, 0.37])
+def test_sampler_follows_y(tmp_path, duty):
+    time, value = square(1.0e6, duty, 26e-6)
+    save(tmp_path / "sampler.dat", (time, value, sampled(time, value)), ["time", "v(y)", "v(q2)"])
+    figures = post.sampler(tmp_path, VDD)
+    assert figures["duty_y"] == pytest.approx(duty, abs=1e-3)
+    assert figures["duty_q2"] == pytest.approx(duty, abs=6e-3)
+    assert figures["duty_difference"] < 6e-3
+    assert figures["periods"] >= 3
+
+
+def test_sampler_catches_an_inverted_flop(tmp_path):
+    time, value = square(1.0e6, 0.6, 26e-6)
+    save(tmp_path / "sampler.dat", (time, value, VDD - sampled(time, value)), ["time", "v(y)", "v(q2)"])
+    assert post.sampler(tmp_path, VDD)["duty_difference"] == pytest.approx(0.2, abs=6e-3)
+
+
+def test_sampler_fails_on_a_stuck_flop(tmp_path):
+    time, value = square(1.0e6, 0.6, 26e-6)
+    save(tmp_path / "sampler.dat", (time, value, numpy.zeros_like(value)), ["time", "v(y)", "v(q2)"])
+    with pytest.raises(MeasurementError):
+        post.sampler(tmp_path, VDD)
+
+
+def test_sampler_needs_three_periods_in_its_window(tmp_path):
+    time, value = square(1.0e6, 0.6, 23.5e-6)
+    save(tmp_path / "sampler.dat", (time, value, sampled(time, value)), ["time", "v(y)", "v(q2)"])
+    with pytest.raises(MeasurementError):
+        post.sampler(tmp_path, VDD)

@@ -1,6 +1,6 @@
 """Figures of the top and mismatch benches from the waveforms that their decks write.
 
-    python3 -m drawnasync.post top|mismatch [FOLDER]
+    python3 -m drawnasync.post top|mismatch|sampler [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. The supply is read from $SIGNOFF_VDD.
 """
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from .square import MeasurementError, edges, frequency_and_duty, read_table, settled_from
+from .square import MeasurementError, edges, frequency_and_duty, read_table, settled_from, settling_crossing
 
 FULL_SCALE = 0.8
 LEVELS = {"0": 0.0, "p05": 0.5, "m05": -0.5}
@@ -19,6 +19,9 @@ WINDOW = 8e-6
 
 # the benches start from the supply ramp at t = 0, and no window opens before the start-up bound
 STARTUP_BOUND = 20e-6
+
+# the sampler bench starts its clock at the start-up bound; its first cycles fill the two flops
+SAMPLER_FLUSH = 20e-9
 
 
 def plateaus(time, stimulus, level, tolerance=0.005, shortest=2e-6):
@@ -51,8 +54,10 @@ def top(folder, vdd):
         frequency, duty = frequency_and_duty(time, output, *band(vdd), stop - WINDOW, stop)
         figures[name] = frequency, duty
     settled = settled_from(time, output, *band(vdd), *figures["0"])
+    crossing = settling_crossing(time, output, *band(vdd), *figures["0"])
     return {
         "startup_us": settled * 1e6,
+        "startup_crossing_us": crossing * 1e6,
         "f0_mhz": figures["0"][0] / 1e6,
         "duty_zero": figures["0"][1],
         "duty_zero_error": abs(figures["0"][1] - 0.5),
@@ -75,14 +80,36 @@ def mismatch(folder, vdd, counted=8, data="mismatch.dat"):
     return {"duty_error": abs(duty - 0.5), "duty_sample": duty, "f0_sample_mhz": frequency / 1e6}
 
 
+def sampler(folder, vdd, least=3):
+    """Duty cycle of y and of the second flop's output q2 over the same whole periods of the clocked window.
+
+    y's periods run between its rising edges after the flops have filled; q2's window starts at its
+    first rising edge after y's and holds as many periods, so both cover the same stretch of the cycle.
+    """
+    table = read_table(folder / "sampler.dat", ["time", "v(y)", "v(q2)"])
+    time = table["time"]
+    rising, _ = edges(time, table["v(y)"], *band(vdd))
+    rising = rising[rising >= STARTUP_BOUND + SAMPLER_FLUSH]
+    periods = len(rising) - 2
+    if periods < least:
+        raise MeasurementError(f"{max(periods, 0)} whole periods of y in the clocked window, {least} needed")
+    _, duty_y = frequency_and_duty(time, table["v(y)"], *band(vdd), rising[0], rising[periods], cycles=periods)
+    sampled, _ = edges(time, table["v(q2)"], *band(vdd))
+    sampled = sampled[sampled > rising[0]]
+    if len(sampled) < periods + 1:
+        raise MeasurementError(f"{max(len(sampled) - 1, 0)} whole periods of q2 after y's first, {periods} needed")
+    _, duty_q2 = frequency_and_duty(time, table["v(q2)"], *band(vdd), sampled[0], sampled[periods], cycles=periods)
+    return {"duty_y": duty_y, "duty_q2": duty_q2, "duty_difference": abs(duty_q2 - duty_y), "periods": periods}
+
+
 def main(argv):
-    if len(argv) not in (1, 2) or argv[0] not in ("top", "mismatch"):
+    if len(argv) not in (1, 2) or argv[0] not in ("top", "mismatch", "sampler"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = {"top": top, "mismatch": mismatch}[argv[0]](folder, vdd)
+        figures = {"top": top, "mismatch": mismatch, "sampler": sampler}[argv[0]](folder, vdd)
     except (KeyError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -91,21 +91,62 @@ def frequency_and_duty(time, value, low, high, start=-math.inf, stop=math.inf, c
     return 1 / numpy.mean(periods), float(numpy.sum(highs) / numpy.sum(periods))
 
 
+def period_errors(time, value, low, high, frequency, duty, frequency_tolerance=0.01, duty_tolerance=0.001):
+    """Start of every whole period and its error, as a multiple of the tolerance on frequency or duty.
+
+    The error of a period is the larger of its relative frequency error over frequency_tolerance and
+    its absolute duty error over duty_tolerance, so a period within both has an error of at most 1.
+    A period without exactly one falling edge has an infinite error.
+    """
+    rising, falling = edges(time, value, low, high)
+    errors = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if len(inside) != 1:
+            errors.append(math.inf)
+            continue
+        frequency_error = abs(1 / (second - first) - frequency) / (frequency_tolerance * frequency)
+        duty_error = abs((inside[0] - first) / (second - first) - duty) / duty_tolerance
+        errors.append(max(frequency_error, duty_error))
+    return rising[:-1], numpy.array(errors)
+
+
+def settled_index(errors, run=3):
+    for index in range(len(errors) - run + 1):
+        if all(errors[index:index + run] <= 1):
+            return index
+    return None
+
+
 def settled_from(time, value, low, high, frequency, duty, frequency_tolerance=0.01, duty_tolerance=0.001, run=3):
     """Start of the first of run periods in a row that are each within tolerance of frequency and duty.
 
     The frequency tolerance is relative, the duty tolerance absolute. A wave that never holds run such
     periods fails.
     """
-    rising, falling = edges(time, value, low, high)
-    good = []
-    for first, second in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > first) & (falling < second)]
-        good.append(len(inside) == 1
-                    and abs(1 / (second - first) - frequency) <= frequency_tolerance * frequency
-                    and abs((inside[0] - first) / (second - first) - duty) <= duty_tolerance)
-    for index in range(len(good) - run + 1):
-        if all(good[index:index + run]):
-            return float(rising[index])
-    raise MeasurementError(f"no {run} periods in a row within {frequency_tolerance:g} of {frequency:g} Hz "
-                           f"and {duty_tolerance:g} of duty {duty:g}")
+    starts, errors = period_errors(time, value, low, high, frequency, duty, frequency_tolerance, duty_tolerance)
+    index = settled_index(errors, run)
+    if index is None:
+        raise MeasurementError(f"no {run} periods in a row within {frequency_tolerance:g} of {frequency:g} Hz "
+                               f"and {duty_tolerance:g} of duty {duty:g}")
+    return float(starts[index])
+
+
+def settling_crossing(time, value, low, high, frequency, duty, frequency_tolerance=0.01, duty_tolerance=0.001, run=3):
+    """Time at which the per-period error crosses its bound, interpolated between whole periods.
+
+    settled_from moves in whole periods, so a tiny change in one period's error near its bound can move
+    it by a period. Here the error of the last period outside the bound and of the first one inside are
+    interpolated on a log scale over the time between their starts, since the loop's error decays
+    geometrically from period to period. A first period already inside gives its own start.
+    """
+    starts, errors = period_errors(time, value, low, high, frequency, duty, frequency_tolerance, duty_tolerance)
+    index = settled_index(errors, run)
+    if index is None:
+        raise MeasurementError(f"no {run} periods in a row within {frequency_tolerance:g} of {frequency:g} Hz "
+                               f"and {duty_tolerance:g} of duty {duty:g}")
+    if index == 0 or not math.isfinite(errors[index - 1]):
+        return float(starts[index])
+    before, after = errors[index - 1], max(errors[index], 1e-12)
+    share = math.log(before) / math.log(before / after)
+    return float(starts[index - 1] + share * (starts[index] - starts[index - 1]))
