@@ -6,6 +6,11 @@
 
 .csparam vddc={vdd}
 
+* maximum time step. the truncation error control still shortens the step at y's edges, so the
+* delay and levels hold to a tenth of their margin, but edge_ns is resolved only to about a step.
+.param cmax=0.5n
+.csparam cmax={cmax}
+
 * supplies and references
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -56,7 +61,7 @@ itp0 tp0 vg 10u
 itn0 tn0 vg 10u
 
 .control
-tran 0.1n 18u 0 0.2n
+tran 0.1n 18u 0 $&cmax
 let vmid = vddc/2
 let vd = v(inp) - v(inn)
 

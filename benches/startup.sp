@@ -6,6 +6,10 @@ drawnasync startup: bias start-up after a fast and a slow supply ramp
 .csparam tslow={tslow}
 .csparam thold={thold}
 
+* the slow ramp is quasi-static, and the truncation error control shortens the step where the core starts
+.param slowmax=100n
+.csparam slowmax={slowmax}
+
 * supply, the op uses the dc value
 vsupply supply 0 dc {vdd} pwl(0 0 {tramp} {vdd} {tramp+thold} {vdd})
 rsupply supply vdd_ip 1
@@ -55,7 +59,7 @@ set leak_fast = "$&leak"
 alterparam tramp=$&tslow
 reset
 let tstop = tslow + thold
-tran 1u $&tstop 0 20n
+tran 1u $&tstop 0 $&slowmax
 let ib = abs(i(vsense))
 let outside = (abs(ib - $irun) gt 0.05*$irun) * (time ge tslow)
 let late = vecmax(time * outside) - tslow

@@ -17,7 +17,7 @@ def test_rows_take_min_typ_and_max_in_either_order(order):
     }
     frequency, mismatch = datasheet.figure_rows(CONFIGURATION, measured)
     assert frequency[3:7] == ["0.744", "0.987", "1.321", "MHz"]
-    assert frequency[7] == "transistors, active cells extracted"
+    assert frequency[7] == "whole modulator extracted"
     assert mismatch[3:6] == ["0.001", "0.003 (median)", "0.005"]
     assert mismatch[8] == "ss_1v62_m40, ss_1v62_125"
 

@@ -14,19 +14,22 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIGURATIONS = ("drawnasync", "opamp", "comparator", "dac_switch", "bias")
+CONFIGURATIONS = ("drawnasync", "opamp", "rc1", "rc2", "comparator", "dac_switch", "bias", "adsm")
 TYPICAL = "tt_1v80_27"
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ss_1v62_125", "ff_1v98_m40", "ff_1v98_125")
 
 # what each bench of the modulator's configuration simulates; a drawn cell's own configuration
 # simulates that cell extracted and the other cells as schematics
 SOURCES = {
-    "top": "transistors, active cells extracted",
-    "mismatch": "transistors, active cells extracted",
-    "loop1": "op-amp and bias extracted",
-    "loop2": "op-amp and bias extracted",
+    "top": "whole modulator extracted",
+    "mismatch": "whole modulator extracted",
+    "sampler": "whole modulator extracted",
+    "loop1": "op-amp, rc1 and bias extracted",
+    "loop2": "op-amp, rc2 and bias extracted",
     "startup": "bias extracted",
     "comparator": "comparator, DAC switches and bias extracted",
+    "rc1": "rc1 extracted",
+    "rc2": "rc2 extracted",
     "model": "model fitted at the corner",
     "decimator": "RTL in Icarus",
     "flow": "routed layout",
@@ -82,6 +85,8 @@ def source(row, drawn=None):
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:
         raise ValueError(f"row {row['name']}: no source known for bench {bench}")
+    if drawn == "adsm":
+        return "whole modulator extracted"
     return f"{drawn} extracted, other cells schematic" if drawn else SOURCES[bench]
 
 

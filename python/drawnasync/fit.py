@@ -112,7 +112,7 @@ def parameters(passives, loop1, loop2, comparator, slope, noise):
         r3=passives["r3_kohm"] * 1e3,
         r4=passives["r4_kohm"] * 1e3,
         c1=passives["c1_pf"] * 1e-12,
-        c2=2 * passives["c1_pf"] * 1e-12,
+        c2=passives["c2_pf"] * 1e-12,
         gain1=gain1, gain2=gain2, pole1=pole1, pole2=pole2,
         # the comparator reads x2 = -(out2p - out2n)
         hysteresis=hysteresis, offset=-comparator["centre_mv"] * 1e-3, delay=delay,
@@ -138,11 +138,11 @@ def main():
         run = lambda name, deck, wanted, params=None: simulate(name, deck, folder, root, header, netlist, wanted, params)
 
         # blocks at this corner
-        passives = run("passives", "benches/passives.sp", ["r1_kohm", "r2_kohm", "r3_kohm", "r4_kohm", "c1_pf"])
+        passives = run("passives", "benches/passives.sp", ["r1_kohm", "r2_kohm", "r3_kohm", "r4_kohm", "c1_pf", "c2_pf"])
         loop1 = run("loop1", "benches/loop1.sp", ["gain_db", "ugbw_mhz"])
         loop2 = run("loop2", "benches/loop2.sp", ["gain_db", "ugbw_mhz"])
         slope = loop_slope(passives["r2_kohm"] * 1e3, passives["r3_kohm"] * 1e3, passives["r4_kohm"] * 1e3,
-                           passives["c1_pf"] * 1e-12, 2 * passives["c1_pf"] * 1e-12)
+                           passives["c1_pf"] * 1e-12, passives["c2_pf"] * 1e-12)
         comparator = run("comparator", "benches/comparator_ramps.sp", ["level_fast_mv", "level_slow_mv", "centre_mv"],
                          {"slope": slope})
         noise = run("noise", "benches/noise.sp", ["noise_in_uv"])
