@@ -123,19 +123,21 @@ layout: $(VENV)/ready
 	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
 
 # drawn cells: the configuration that signs each off, its shortest bench and its matched net pairs
-DRAWN := opamp rc1 rc2 comparator dac_switch bias
+DRAWN := opamp rc1 rc2 comparator dac_switch bias adsm
 BENCH_opamp := loop1
 BENCH_rc1 := rc1
 BENCH_rc2 := rc2
 BENCH_comparator := comparator
 BENCH_dac_switch := comparator
 BENCH_bias := startup
+BENCH_adsm := mismatch
 PAIRS_opamp := inp/inn s1/s2 d1/d2 zp/zn outp/outn
-PAIRS_comparator := inp/inn gp/gn outa/outb fbp/fbn y/yb
+PAIRS_comparator := inp/inn gp/gn outa/outb mir/out fbp/fbn y/yb
 PAIRS_dac_switch := outp/outn y/yb
 PAIRS_rc1 := sump/sumn outp/outn inp/inn refp/refn
 PAIRS_rc2 := sump/sumn outp/outn inp/inn refp/refn
 PAIRS_bias := ibias_op1/ibias_op2 ibias_op1/ibias_cmp
+PAIRS_adsm := sum1p/sum1n sum2p/sum2n out1p/out1n out2p/out2n dac1p/dac1n dac2p/dac2n y/yb
 
 extract: $(DRAWN:%=extract-%)
 

@@ -53,85 +53,95 @@ LINKS = [["fp4"], ["fn4"], ["fp5", "fp7", "fn7", "fn5"], ["fn2", "fp2"]]
 # placement and matching
 # Input pair: outa [1 2 2 1] outa and outb [2 1 1 2] outb, common centroid between lvt dummies,
 # which gives outa and outb three drain contacts each.
-# Diode loads [4 3 3 4] and cross-coupled pair [5 6 6 5]: interdigitated single fingers, all facing
-# one way, between dummies over the input pair.
-# Output stage: [7 8 8 7] above and out [10 9 9 10] out below, each symmetric about its centre.
-# Tail mirror: [t t nb nb t t] with the diode at the centre.
-# Level switches: [sph][spl] [snl][snh], the n half the mirror of the p half with y and yb exchanged.
-# Inverters for y and yb side by side at the far end from the array, where both outputs leave.
+# Cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4]: interdigitated, each symmetric about its
+# centre, between dummies right over the input pair.
+# Output stage: [7 8 8 7] above and mir [9 10 10 9] mir below, beside the loads and the pair, with
+# the first inverter next to it, so outa, outb, mir and out stay within the preamp's own columns.
+# Tail mirror: [t t nb nb t t] with the diode at the centre, on the far side of the pair.
+# Level switches: [sph][spl] [snl][snh] next to the array, the n half the mirror of the p half with
+# y and yb exchanged.
 # Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
-# The 0.15 um devices and the 0.5 um PMOS fingers have their gate contact beside the diffusion,
-# which keeps the drops apart.
-ASIDE = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p",
-         "xm3", "xm4", "xm5", "xm6", "xm7", "xm8"}
+# The 0.15 um devices have their gate contact beside the diffusion, which keeps the drops apart.
+ASIDE = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p"}
 PAIR_A = ["xm1", "xm2", "xm2", "xm1"]
 PAIR_B = ["xm2", "xm1", "xm1", "xm2"]
 NMOS_ROW = [
-    ("y", ["xi3n"]), ("yb", ["xi4n"]), ("sn", ["xi2n"]), ("sp", ["xi1n"]),
-    ("out", ["xm10", "xm9", "xm9", "xm10"]),
     ("ibias", ["xmb", "xmc"]),
     ("vss", ["xmt", "xmt", "xmnb", "xmnb", "xmt", "xmt"]),
     ("vss", ["dummy_n"]), ("outa", PAIR_A), ("outb", PAIR_B), ("vss", ["dummy_n"]),
+    ("mir", ["xm9", "xm10", "xm10", "xm9"]),
+    ("sp", ["xi1n"]), ("sn", ["xi2n"]), ("yb", ["xi4n"]), ("y", ["xi3n"]),
     ("vrefl", ["xsph"]), ("fbp", ["xspl"]), ("vss", ["xsnl"]), ("fbn", ["xsnh"]),
 ]
-LOADS = ["xm4", "xm3", "xm3", "xm4", "xm5", "xm6", "xm6", "xm5"]
 PMOS_ROW = [
-    ("y", ["xi3p"]), ("yb", ["xi4p"]), ("sn", ["xi2p"]), ("sp", ["xi1p"]),
-    *[(MOS[name][3], [name]) for name in ["xm7", "xm8", "xm8", "xm7"]],
     ("pb", ["xmpb", "xmpc"]),
-    ("vdd", ["dummy_p"]), *[(MOS[name][3], [name]) for name in LOADS], ("vdd", ["dummy_p"]),
+    ("vdd", ["dummy_p"]), ("outa", ["xm5", "xm6", "xm6", "xm5"]), ("outb", ["xm4", "xm3", "xm3", "xm4"]),
+    ("vdd", ["dummy_p"]),
+    ("mir", ["xm7", "xm8", "xm8", "xm7"]),
+    ("sp", ["xi1p"]), ("sn", ["xi2p"]), ("yb", ["xi4p"]), ("y", ["xi3p"]),
 ]
+
+# The preamp's PMOS drops come down on met1 as the NMOS drops come up, and each contact lies over
+# one of its own net, so the two meet in one straight wire. A PMOS gate lies over an NMOS gate
+# whose track is lower (gp, gn and mir under outa and outb), so their drops never overlap.
+CORE = {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "dummy_p"}
 
 # routing channel: one met2 track for each group of nets, from the bottom up
-# Each matched pair sits on neighbouring tracks between nets that are short over its length.
+# Nets whose spans do not meet share a track. gp and gn lie between fbp and fbn, and the preamp's
+# outputs high above them and a free track apart, so each pair sees like neighbours. tail lies
+# below both outputs, so its drops end short of their PMOS gate drops.
 TRACKS = [
-    ["sn"], ["yb"], ["y"], ["sp"], ["gp"], ["gn"], ["out"], ["fbp"], ["fbn"], ["ibias"], ["pb"], ["nb"],
-    ["outa"], ["outb"], ["mir", "inp"], ["tail", "vrefl", "inn"],
+    ["ibias", "mir", "fbp"], ["pb", "gp"], ["nb", "gn"], ["out", "fbn"], ["tail", "sp", "vrefl"], ["outa", "sn"],
+    ["y", "inp"], ["outb", "yb", "inn"],
 ]
 
+# The tracks start over the p-tap ring and end just below the n-well ring, close to both rows.
+BASE = -1000
 TRACK_PITCH = 600
 RES_PITCH = 830
 
 cell = Canvas("comparator", MOS, RES)
 
 
-def place(row, x, edge, facing, supply, rail, style):
+def place(row, x, edge, facing, supply, rail, style, core_style=None):
     for start, fingers in row:
         if fingers[0] in ASIDE:
             x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, style) + GAP
         else:
-            x = cell.island(x, edge, facing, start, fingers, supply, rail, style) + GAP
+            kind = core_style if fingers[0] in CORE and core_style else style
+            x = cell.island(x, edge, facing, start, fingers, supply, rail, kind) + GAP
 
 
-# NMOS row in its p-tap ring
+# NMOS row in its p-tap ring, with room for the risers at its east end
 nmos_left, nmos_right = 2000, 2000 + cell.row_length(NMOS_ROW)
 nmos_bottom = -2000 - max(nm(MOS[fingers[0]][1]) for _, fingers in NMOS_ROW)
 floor = nmos_bottom - 1500
-vss_rail = cell.ring(1000, floor, nmos_right + 1000, -1000, "psdm", -1)
+vss_rail = cell.ring(1000, floor, nmos_right + 3400, -1000, "psdm", -1)
 place(NMOS_ROW, nmos_left, -2000, 1, "vss", vss_rail, "met1")
 cell.box("nsdm", nmos_left - 125, -2000 + 125, nmos_right + 125, nmos_bottom - 125)
 
 # channel
-channel_top = 500 + (len(TRACKS) - 1) * TRACK_PITCH + 400
+channel_top = BASE + (len(TRACKS) - 1) * TRACK_PITCH
 
-# PMOS row in its n-well ring, the loads centred over the input pair
-pair_centre = nmos_left + cell.middle(NMOS_ROW, PAIR_A) + (cell.island_length(PAIR_A) + GAP) // 2
-pmos_left = pair_centre - cell.row_length(PMOS_ROW[:14]) - GAP // 2
+# PMOS row in its n-well ring, each island of the preamp over its NMOS partner
+dummy = nmos_left + cell.row_length(NMOS_ROW[:2]) + GAP
+pmos_left = dummy - cell.island_length(PMOS_ROW[0][1]) - GAP
 pmos_right = pmos_left + cell.row_length(PMOS_ROW)
-pmos_edge = channel_top + 2200
+pmos_edge = channel_top + 1500
 pmos_top = pmos_edge + max(nm(MOS[fingers[0]][1]) for _, fingers in PMOS_ROW)
-stack_y = channel_top + 1000
-vdd_rail = cell.ring(pmos_left - 1000, channel_top + RING, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
-cell.box("nwell", pmos_left - 1000 - RING - 200, channel_top - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
-place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack")
+stack_y = pmos_edge - 900
+ring_bottom = pmos_edge - 740
+vdd_rail = cell.ring(pmos_left - 1000, ring_bottom, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
+cell.box("nwell", pmos_left - 1000 - RING - 200, ring_bottom - RING - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
+place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack", "met1")
 cell.box("psdm", pmos_left - 125, pmos_edge - 125, pmos_right + 125, pmos_top + 125)
 
 # hysteresis array in a p-tap ring of its own, as tall as the cell
-array_left = max(nmos_right, pmos_right) + 1000 + 2 * RING + 1000 + 2000
+array_left = max(nmos_right + 2400, pmos_right) + 1000 + 2 * RING + 1000 + 2000
 array_right = array_left + (sum(RES[name][3] for name in ARRAY) - 1) * RES_PITCH
 array_top = floor + 1200 + cell.array_depth(ARRAY)
 cell.ring(array_left - 2000, floor, array_right + 2000, array_top + 1000, "psdm", -1)
-cell.box("met1", nmos_right + 1000, vss_rail - 505, array_left - 2000, vss_rail + 205)
+cell.box("met1", nmos_right + 3400, vss_rail - 505, array_left - 2000, vss_rail + 205)
 cell.stripes(ARRAY, array_left, array_top, RES_PITCH, floor)
 
 # links of the array on their own tracks above it
@@ -142,30 +152,34 @@ cell.channel(LINKS, array_top + 2200, TRACK_PITCH)
 cell.drops = [drop for drop in drops if drop[0] not in links]
 
 # drops onto the tracks
-# inp and inn run from the same stripe to the edge beyond the array, and y and yb from their risers
-# at the far end. y is drawn as long as yb, whose last drop lies further on.
+# inp and inn run from the same stripe to the east edge, ibias to the west edge, and y, yb and
+# vrefl to their risers beyond the switches.
 inputs = min(x for net, x, _, _ in cell.drops if net == "inp")
-right = max(x for net, x, _, _ in cell.drops if net == "yb")
-edge = array_right + 2000 + RING
-y_riser, yb_riser = nmos_left, nmos_left - 600
-reach = {"inp": (inputs, edge), "inn": (inputs, edge), "yb": (yb_riser, right), "y": (y_riser, right + 600)}
-track_y, spans = cell.channel(TRACKS, 500, TRACK_PITCH, stack_y, reach)
+east = array_right + 2000 + RING
+west = 1000 - RING - 125 + 300
+risers = {"vrefl": nmos_right + 600, "y": nmos_right + 1400, "yb": nmos_right + 2200}
+reach = {"inp": (inputs, east), "inn": (inputs, east), "ibias": (west, west)}
+reach.update({net: (x, x) for net, x in risers.items()})
+track_y, spans = cell.channel(TRACKS, BASE, TRACK_PITCH, stack_y, reach)
 
-# y leaves at the top and yb at the bottom
+# y leaves at the top, yb and vrefl at the bottom
 bounds = cell.top.bbox()
-cell.via("via2", y_riser, track_y["y"], ["met3"])
-cell.box("met3", y_riser - 165, track_y["y"], y_riser + 165, bounds.top)
-cell.via("via2", yb_riser, track_y["yb"], ["met3"])
-cell.box("met3", yb_riser - 165, bounds.bottom, yb_riser + 165, track_y["yb"])
+for net, x in risers.items():
+    cell.via("via2", x, track_y[net], ["met3"])
+    cell.box("met3", x - 165, track_y[net], x + 165, bounds.top if net == "y" else bounds.bottom)
+
+# rails out to the west edge
+cell.box("met1", bounds.left, vdd_rail - RING // 2, pmos_left - 1000, vdd_rail + RING // 2 + 300)
+cell.box("met1", bounds.left, vss_rail - RING // 2 - 300, 1000, vss_rail + RING // 2)
 
 # labels
-cell.label("vdd", "met1", pmos_left - 1000, vdd_rail)
-cell.label("vss", "met1", 1000, vss_rail)
-cell.label("y", "met3", y_riser, bounds.top - 200)
-cell.label("yb", "met3", yb_riser, bounds.bottom + 200)
-cell.label("inp", "met2", edge - 200, track_y["inp"])
-cell.label("inn", "met2", edge - 200, track_y["inn"])
-for net in ["vrefl", "ibias"]:
-    cell.label(net, "met2", spans[net][0], track_y[net])
+cell.label("vdd", "met1", bounds.left + 200, vdd_rail)
+cell.label("vss", "met1", bounds.left + 200, vss_rail)
+cell.label("y", "met3", risers["y"], bounds.top - 200)
+cell.label("yb", "met3", risers["yb"], bounds.bottom + 200)
+cell.label("vrefl", "met3", risers["vrefl"], bounds.bottom + 200)
+cell.label("inp", "met2", east - 200, track_y["inp"])
+cell.label("inn", "met2", east - 200, track_y["inn"])
+cell.label("ibias", "met2", west + 200, track_y["ibias"])
 
 cell.write("doc/comparator_layout.png")
