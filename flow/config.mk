@@ -9,7 +9,9 @@ export SYNTH_HDL_FRONTEND = slang
 # yosys's own abc pass turned the Kogge-Stone adders back into ripple chains of full adders
 export SYNTH_ARGS = -noabc
 
-export CORE_UTILIZATION = 40
+# at 40 % the detailed router spent 11 of its 18 passes on the last three spacing faults at the die
+# edge, about 25 of the flow's 43 processor minutes; at 35 % it closes in four passes
+export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
 # repair and time both corners
