@@ -77,22 +77,26 @@ build/crossings/%.log: FORCE layout
 	-signoff sim crossings/drawnasync.toml $(CROSSING_BENCHES) --corner $* -D corner=$* > $@ 2>&1
 	@grep -E "^[a-z0-9]+ $*:" $@ || true
 
-# the whole-loop benches at their 4 ns maximum step and at a quarter of it, outside CI; every run
-# goes even when one fails, then the comparison fails on a missing figure or one that moved too far
+# the whole-loop benches at their maximum step and at a quarter of it, outside CI; every run
+# goes even when one fails, then the comparison fails on a missing figure or one that moved too far.
+# mismatch runs without mismatch here, since the step is what is compared.
 STEP_BENCHES := top mismatch sampler
 STEP_CORNERS := tt_1v80_27 ss_1v62_m40
 STEP_RUNS := $(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),$(bench).$(corner)))
+QUARTER_top := 5e-10
+QUARTER_sampler := 5e-10
+QUARTER_mismatch := 1e-9
 
 steps: $(STEP_RUNS:%=build/steps/%.coarse.log) $(STEP_RUNS:%=build/steps/%.fine.log)
 	PYTHONPATH=python $(PYTHON) -m drawnasync.steps $(CONFIG) build/steps | tee build/steps/table.md
 
 build/steps/%.coarse.log: FORCE layout
 	@mkdir -p build/steps
-	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-coarse > $@ 2>&1
+	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-coarse $(if $(filter mismatch.%,$*),--samples 0) > $@ 2>&1
 
 build/steps/%.fine.log: FORCE layout
 	@mkdir -p build/steps
-	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-fine --at tmax=1e-9 > $@ 2>&1
+	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-fine --at tmax=$(QUARTER_$(word 1,$(subst ., ,$*))) $(if $(filter mismatch.%,$*),--samples 0) > $@ 2>&1
 
 # transfer sweep and plots, outside CI (plots need matplotlib)
 .PHONY: transfer plots

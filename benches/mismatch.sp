@@ -4,6 +4,9 @@ drawnasync mismatch: zero-input duty cycle of one mismatch sample
 .include spice/adsm.spice
 .include benches/modulator.spice
 
+* D over 8 periods moved by 5e-5 from 4 ns to 1 ns, so this deck takes the coarser step
+.param tmax=4n
+
 * u = 0, the input's common mode ramping with the supply
 vinp_src sp 0 pwl(0 0 {tramp} {vcm})
 vinn_src sn 0 pwl(0 0 {tramp} {vcm})

@@ -274,3 +274,71 @@ run named.
        pairs. In the CI run of 504e328 the pairs differ by 0.2 % (inp/inn), 4.0 % (s1/s2), 1.2 %
        (d1/d2), 0.6 % (zp/zn) and 0.0 % (outp/outn).
      - ``make extract``; figures in the README
+
+Review of the drawn leaves and of the plan for the drawn whole
+--------------------------------------------------------------
+
+The drawn leaves as landed in bd2582c, and the plan for drawing the integrators' passives and the
+whole modulator, were reviewed in the same way. The cases below held. Each was fixed at its cause and is
+covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 25
+     - The drawn comparator took 2.1 to 2.3 times its schematic's delay at the loop's input slope
+       (14.8 against 6.8 ns at tt_1v80_27, with the bias and DAC switches on their schematics), and
+       f0 at ss_1v62_125 fell from 0.744 to 0.721 MHz. The preamp's outputs outa and outb ran 31 um
+       along the routing channel on neighbouring tracks (21.2 and 21.7 fF, 5.9 fF between them), and
+       mir and out ran between the halves of an output stage that did not lie over itself.
+     - medium
+     - The preamp and the output stage are drawn as columns, each PMOS contact over the NMOS contact
+       of its net, so outa, outb, mir and out are straight wires across a channel of eight tracks
+       (12.2, 11.3, 5.2 and 4.8 fF). The extracted delay is now 1.28 to 1.45 times the schematic's
+       (9.08 against 6.79 ns at tt_1v80_27). The aim of 1.2 was not reached, because what is left is
+       spread over many nets (doc/failures/comparator_preamp_routing.rst).
+     - ``comparator`` bench at five corners, extracted and ``--schematic``; ``make extract``
+   * - 26
+     - A running 200 MHz sampler clock set the time step of ``top``: at tt_1v80_27 the deck of
+       bd2582c took 1295 s in CI (362,526 time points), half of CI's 216 minutes of processor time.
+     - medium
+     - ``top``, ``mismatch``, ``zero_input`` and the transfer sweep hold the clock low with the flop as
+       load, at a 2 ns maximum step (4 ns for ``mismatch``, which reads D alone). The ``sampler`` bench clocks the two flops on transistors for
+       5.5 us after the start-up bound, and row ``sampler_duty`` bounds \|D(q2) - D(y)\| at 0.01
+       over the same whole periods, at ss_1v62_125 and ff_1v98_m40.
+     - ``sampler`` bench; ``make steps``
+   * - 27
+     - Holding the clock saves about 95 of CI's 216 processor minutes, but the 60 mismatch samples, the
+       comparator bench run eleven times, the start-up bench's 10 ms ramp, the planted faults and the
+       flow stay, and the extracted whole adds to them.
+     - medium
+     - Each leaf configuration judges its own row at tt_1v80_27 alone, since the modulator's
+       configuration runs the same bench on the same extraction at five corners. The dead start-up and
+       comparator level faults moved to the bias's and the comparator's own configurations, and the
+       model fault to a row at tt_1v80_27 alone, so each reruns one corner. The comparator and start-up
+       benches run at the coarsest maximum steps (0.5 ns and 100 ns) that left their figures unmoved
+       at tt_1v80_27 and ss_1v62_m40, and the flow places at 35 % utilisation, where its detailed
+       router closes in four passes in place of eighteen. .ci/run prints every bench's processor time.
+     - processor time printed by .ci/run
+   * - 28
+     - The step check (no figure moves by more than a tenth of its margin when the maximum step is
+       divided by four) cannot judge the start-up row, whose figure moves in whole periods of about
+       1.3 us against a margin of 1.9 us at ss_1v62_m40.
+     - low
+     - ``top`` also prints ``startup_crossing_us``, the time at which the per-period error of D and f
+       crosses its bound, interpolated on a log scale between whole periods. ``make steps`` compares
+       it in place of the row's period-boundary figure.
+     - ``make steps``; tests ``test_settling_crossing_*``
+   * - 29
+     - A ring of full dummy MIM units would take rc1 from 10 to 28 positions and rc2 from 20 to 42,
+       about 63,500 um2 of MIM alone.
+     - medium
+     - Each MIM array is edged by 2 um dummy strips of capm on one vss frame. rc1 and rc2 take
+       16,247 and 24,602 um2.
+     - area figures of signoff/rc1.toml and signoff/rc2.toml

@@ -73,7 +73,7 @@ def compare(config, folder):
             failed |= not ok
             lines.append(f"| {bench} | {corner} | {moved} | {coarse[moved]:.6g} | {fine[moved]:.6g} | {move:.3g} | "
                          f"{margin / 10:.3g} | {'within' if ok else 'MOVED'} |")
-    header = ["| bench | corner | figure | 4 ns step | 1 ns step | move | tenth of margin | |", "|---|---|---|---|---|---|---|---|"]
+    header = ["| bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |", "|---|---|---|---|---|---|---|---|"]
     return "\n".join(header + lines), failed
 
 

@@ -24,18 +24,20 @@ section 6.2.
 | cell | file | ports | function |
 |---|---|---|---|
 | `opamp` | spice/opamp.spice | inp inn outp outn vcm ibias vdd vss | two-stage Miller op-amp, nfet_01v8_lvt inputs, continuous-time CMFB by resistive sense and a second pair |
-| `integrator1`, `integrator2` | spice/integrator.spice | inp inn refp refn outp outn vcm ibias vdd vss | op-amp with R1 = R2 = 200 kOhm, C1 = 8 pF; R3 = 200 kOhm, R4 = 230 kOhm, C2 = 16 pF |
+| `rc1`, `rc2` | spice/rc1.spice, spice/rc2.spice | inp inn refp refn sump sumn outp outn vss | the integrators' passives of both sides: R1 = R2 = 200 kOhm and C1 = 8 pF; R3 = 200 kOhm, R4 = 230 kOhm and C2 = 16 pF, from 10 kOhm and 1.6 pF units (spice/passives.spice) |
+| `integrator1`, `integrator2` | spice/integrator.spice | inp inn refp refn outp outn vcm ibias vdd vss | op-amp with rc1 or rc2, for the block benches |
 | `comparator` | spice/comparator.spice | inp inn y yb vrefl ibias vdd vss | preamp with cross-coupled load, rail-to-rail output stage, inverters; hysteresis from a resistor ratio referred to vrefl |
 | `dac_switch` | spice/dac_switch.spice | y yb vrefh vrefl outp outn vdd vss | four transmission gates; y high gives outp = vrefh |
 | `bias` | spice/bias.spice | vrefh vrefl ibias_op1 ibias_op2 ibias_cmp vcm_out vdd vdd_start vss | beta multiplier on res_high_po with a latching start-up on its own supply pin vdd_start (joined to vdd in adsm), three 10 uA outputs, 0.8 V divider |
-| `adsm` | spice/adsm.spice | vinp vinn vrefh vrefl y yb vdd vss | top level of the blocks above |
+| `adsm` | spice/adsm.spice | vinp vinn vrefh vrefl y yb vdd vss | the whole modulator: bias, two op-amps with rc1 and rc2, comparator, two DAC switches |
 | `adsm_digital` | rtl/adsm_digital.sv, rtl/sampler.sv, rtl/decimator.sv | clk rst_n y data[40:0] valid | two-flop synchroniser and Hogenauer sinc-cubed decimator by 10000 |
 
-Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas. The
-op-amp, comparator, DAC switch and bias cells are drawn (see Layout below), and every bench simulates
-them from their extracted netlists, with capacitance only. The integrators' resistors and capacitors and
-the wiring between the blocks are still schematics, in which each net carries an estimated wire
-capacitance (`cw_*` in spice/integrator.spice and spice/adsm.spice).
+Resistors are res_high_po and capacitors cap_mim_m3_1. Every MOS carries its junction areas. Every
+cell is drawn (see Layout below), and so is the whole modulator with its wiring. The benches that run
+the whole loop (`top`, `mismatch`, `sampler`, the model's `zero_input` and the transfer sweep) simulate
+the extraction of the drawn whole, and the block benches the extractions of the leaf cells, all with
+capacitance only. The sampler's flop is the kit's own layout, extracted in the same way. No net carries
+an estimated wire load any more.
 
 The half hysteresis is Vh = vrefl x Rin/Rf = 0.4 V x 50 kOhm/400 kOhm = 50 mV at the comparator's pins.
 It depends on the reference and on a ratio of one resistor type, so the limit-cycle frequency
@@ -111,28 +113,35 @@ doc/crossings.rst. The crossings were not run again on the extracted cells.
 
 ![op-amp layout](doc/opamp_layout.png)
 
-Every active cell is drawn by one short klayout.db script under layout/ (`make layout`, which writes
+Every cell is drawn by one short klayout.db script under layout/ (`make layout`, which writes
 build/layout/CELL.gds and doc/CELL_layout.png). The scripts share the drawing primitives of
 layout/primitives.py (boxes, cuts, vias, contact columns, transistor islands, tap rings, resistor
-stripes, MIMs, a met2 channel for the drops of each row, labels and the picture), and each places its
-own devices and wires. Every device group sits in a tap ring, and every port is labelled on metal in
-the cell's top level. The pictures of the other cells are doc/comparator_layout.png,
-doc/dac_switch_layout.png and doc/bias_layout.png.
+stripes and strings, MIMs and MIM grids, a met2 channel for the drops of each row, placed instances,
+labels and the picture), and each places its own devices and wires. Every device group sits in a tap
+ring, and every port is labelled on metal in the cell's top level. The pictures of the other cells are
+doc/comparator_layout.png, doc/dac_switch_layout.png, doc/bias_layout.png, doc/rc1_layout.png,
+doc/rc2_layout.png and doc/adsm_layout.png.
 
 | cell | script | matched groups and how |
 |---|---|---|
 | `opamp` | layout/opamp.py | input pair xm1/xm2 with cascodes in one common-centroid row d1 [1c 1 2 2c 2c 2 1 1c] d1, PMOS loads xm3a/xm4a as its mirror d2 [4a 3a 3a 4a] d2, CMFB pair ABBA, all with dummies; sense resistor chains in ABBA order between dummy stripes; Miller resistors and MIMs as mirrored pairs |
-| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; diode loads [4 3 3 4] and cross-coupled pair [5 6 6 5] interdigitated over it; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches and output stage symmetric; y leaves at the top edge and yb at the bottom edge, away from inp and inn on the far side |
+| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so outa, outb, mir and out cross the channel as straight wires; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
 | `dac_switch` | layout/dac_switch.py | the two gates into outn are the mirror image of the two into outp about the cell's centre, with y and yb exchanged and crossing at the centre; vrefh and vrefl on 0.8 um met2 |
+| `rc1`, `rc2` | layout/rc1.py, layout/rc2.py | each string from pairs of stripes in five blocks [1p 2p 1n 2n 2n 1n 2p 1p] (3 and 4 in rc2), each block symmetric about its centre, so R1, R2 and both sides share one centroid, with a dummy stripe at each end; R4's three extra units a side at the array's centre as [4p \| 4n 4n \| 4p 4p \| 4n]; MIM units in columns P N X N P (rc1, X a P unit under an N unit) and P N N P (rc2), bottom plates on outp/outn, edged by 2 um capm dummy strips on one vss frame |
+| `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row about 43 um from them, vrefh and vrefl on 2 um met3 over the DAC switches, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
 | `bias` | layout/bias.py | mirror xm3/xm4 and copies xm5 to xm7 in one interdigitated row of 8/4 fingers with dummies; xm2 as four units of xm1 in a B B A B B row with dummies; xr1 folded into six stripes between dummy stripes; the vcm divider's halves interleaved A B B A A B between dummies; the start-up latch in its own ring, with its two MIMs over its PMOS |
 
 Each cell has a configuration of kind analog of its own (signoff/opamp.toml, including the locked
-signoff/opamp.limits.toml; signoff/comparator.toml, signoff/dac_switch.toml and signoff/bias.toml,
-whose limits are the project's own). Each requires zero DRC errors in the kit's KLayout deck and in
-Magic's rules, an LVS match by Magic and netgen, and one row on that cell alone, extracted, at
-tt_1v80_27, ss_1v62_125 and ff_1v98_m40. Antenna and density rules are not run. `make extract`
-extracts every drawn cell into build/extracted/, prints the wiring capacitance of its matched pairs and
-reruns its shortest bench on the extraction at CORNER.
+signoff/opamp.limits.toml; signoff/rc1.toml, rc2.toml, comparator.toml, dac_switch.toml, bias.toml and
+adsm.toml, whose limits are the project's own). Each requires zero DRC errors in the kit's KLayout deck
+and in Magic's rules, an LVS match by Magic and netgen, and its own row on that cell alone, extracted.
+The op-amp's locked rows hold at ss_1v62_125 and every corner. The other cells judge their own rows at
+tt_1v80_27 alone, because signoff/drawnasync.toml runs the same benches on the same extractions at all
+five corners. adsm.toml also checks the LEF abstract, and its row is the zero-input limit-cycle
+frequency of the extracted whole. The leaf cells lend adsm.toml their schematics for its LVS, with no
+layout of their own there. Antenna and density rules are not run. `make extract` extracts every drawn
+cell into build/extracted/, prints the wiring capacitance of its matched pairs and reruns its shortest
+bench on the extraction at CORNER.
 
 The figures below are from the same CI run: area and wiring capacitance from each cell's own
 configuration, and the capacitance of each matched pair of nets summed over every extracted capacitor
@@ -154,7 +163,7 @@ neighbours. The drawn cells add up to 25 510 um², with the op-amp and the DAC s
 | command | what it does |
 |---|---|
 | `make test` | makes build/venv on first use, runs the pytest cases, draws every cell, then `signoff run` on every configuration in signoff/ at once, each into build/logs/ |
-| `make sim CORNER=ss_1v62_m40` | the whole modulator in ngspice, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
+| `make sim CORNER=ss_1v62_m40` | the whole modulator, extracted, in ngspice with the sampler's clock held, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
 | `make model-sndr CORNER=ss_1v62_125` | the `model` bench at one corner (block fits, model f0 against the transistors, SNDR of a -6 dBFS 1 kHz tone through the model, sampler and decimator), then build/model_spectrum_CORNER.png |
@@ -162,7 +171,8 @@ neighbours. The drawn cells add up to 25 510 um², with the op-amp and the DAC s
 | `make flow` | the stock OpenROAD flow on the sampler and decimator, with setup and hold slack at both corners and the routed DRC count |
 | `make vectors` | rewrites the decimator bench's vectors in tests/cases/ from the behavioural model |
 | `make layout` | build/layout/CELL.gds and doc/CELL_layout.png from every script under layout/ |
-| `make extract CORNER=ss_1v62_125` | extraction of every drawn cell, the capacitance of its matched pairs, then its shortest bench on the extraction (`loop1`, `comparator`, `comparator`, `startup`); `make extract-bias` does one cell |
+| `make extract CORNER=ss_1v62_125` | extraction of every drawn cell, the capacitance of its matched pairs, then its shortest bench on the extraction (`loop1`, `rc1`, `rc2`, `comparator`, `comparator`, `startup`, `mismatch`); `make extract-bias` does one cell |
+| `make -j8 steps` | `top`, `mismatch` and `sampler` at tt_1v80_27 and ss_1v62_m40 at their maximum step (2 ns, 4 ns for `mismatch`) and at a quarter of it, and the table of every judged figure's move against a tenth of its margin |
 | `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
 | `make -j3 transfer` | the whole modulator on transistors at tt_1v80_27 for u = -0.8 to +0.8 in steps of 0.1 (plots/drawnasync.toml) |
 | `make plots` | doc/transfer.png, doc/limit_cycle.png and doc/loop_gain.png from the transfer runs and the extracted op-amp's loop gain |
@@ -178,30 +188,35 @@ pytest, klayout and matplotlib, so `make sim` and `make test` on a fresh clone n
 The project needs the machine's `signoff` command, which judges every bench against the locked limits
 (signoff/drawnasync.limits.toml, included by signoff/drawnasync.toml, and signoff/opamp.limits.toml,
 included by signoff/opamp.toml) and, for the other drawn cells, against the project's own rows in
-signoff/comparator.toml, signoff/dac_switch.toml and signoff/bias.toml. Only a run whose last line is
+signoff/rc1.toml, rc2.toml, comparator.toml, dac_switch.toml, bias.toml and adsm.toml. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items,
 signoff/pending, which CI prints.
 
-signoff/drawnasync.toml lists the four drawn cells with their layouts, so every bench simulates them
-from their extractions, and lists the project's own rows beside the locked ones (the start-up of the
-whole modulator, the nominal zero-input duty cycle, the bias current and leak, the op-amps' tail
-headroom, the comparator's hysteresis, delay and levels, and the DAC switch resistance). The `model`,
+signoff/drawnasync.toml lists every drawn cell and the whole modulator with their layouts, and the
+sampler's flop with the kit's layout, so every bench simulates extractions and signoff's table reads its
+rows as met on them. It lists the project's own rows beside the locked ones (the start-up of the whole
+modulator, the nominal zero-input duty cycle, the clocked sampler's duty cycle against y's, the bias
+current and leak, the op-amps' tail headroom, the comparator's hysteresis, delay and levels, the DAC
+switch resistance, and the model's f0 at tt_1v80_27 alone, which the model fault aims at). The `model`,
 `decimator` and `flow` benches are commands of the project's own. signoff takes their figures as
 printed. `model` runs its block decks and the short transistor transient through the corner's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so its figures come from simulations at the same corner in the
 same run, on the same extracted cells. `flow` runs the stock flow on up to four cores, because signoff
-sets OMP_NUM_THREADS=1, which nproc follows.
+sets OMP_NUM_THREADS=1, which nproc follows. It places at 35 % utilisation, where the detailed router
+closes in four passes (eighteen at 40 %).
 
 | planted fault | patch | caught by |
 |---|---|---|
-| start-up injector with its gate on vdd, in schematic and layout | tests/faults/dead_startup.patch | row `bias_startup` (`startup` bench on the extracted bias) |
+| start-up injector with its gate on vdd, in schematic and layout | tests/faults/dead_startup.patch | row `bias_startup_cell` of signoff/bias.toml (`startup` bench on the extracted bias at tt_1v80_27) |
 | start-up latch's xm10 source drawn on vdd in place of vdd_start | tests/faults/bias_latch_source.patch | LVS of signoff/bias.toml |
 | CMFB sense and vcm reference swapped on the CMFB pair, in schematic and layout | tests/faults/cmfb_polarity.patch | row `opamp1_cmfb_phase_margin` (`loop1` bench on the extracted op-amp) |
 | via to one Miller capacitor's top plate left out of the layout script | tests/faults/miller_via.patch | LVS of signoff/opamp.toml |
-| comparator's hysteresis feedback level taken from vrefh in place of vrefl, in schematic and layout (Vh 113 to 153 mV) | tests/faults/comparator_level.patch | row `comparator_hysteresis` (`comparator` bench), and row `model_limit_cycle`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench) |
+| comparator's hysteresis feedback level taken from vrefh in place of vrefl, in schematic, layout and the assembly (Vh about 131 mV at tt_1v80_27) | tests/faults/comparator_level.patch | row `comparator_hysteresis` of signoff/comparator.toml (`comparator` bench at tt_1v80_27), and row `model_limit_cycle_typical`, where the model's fitted Vh moves its f0 out of 0.6 to 1.5 MHz (`model` bench at tt_1v80_27) |
 | one Rf unit of the comparator's p side bridged by an li strap (Rf 350 in place of 400 kOhm) | tests/faults/comparator_rf_bridge.patch | LVS of signoff/comparator.toml |
 | gate nets of the DAC switch's gates from vrefh exchanged in the layout table | tests/faults/dac_gate_swap.patch | LVS of signoff/dac_switch.toml |
 | registered carry between the decimator's integrator parts dropped | tests/faults/decimator_carry.patch | row `decimator_bench` (`decimator` bench) |
+| last pair of R1p's stripes drawn as one stripe, so R1p has 19 units | tests/faults/rc1_missing_unit.patch | LVS of signoff/rc1.toml |
+| the first DAC switch's outputs wired like the second's, losing the crossing of the first DAC | tests/faults/adsm_dac_crossed.patch | LVS of signoff/adsm.toml |
 
 CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs ngspice, signoff, Magic,
 netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
