@@ -9,8 +9,9 @@ vinp_src sp 0 pwl(0 0 {tramp} {vcm})
 vinn_src sn 0 pwl(0 0 {tramp} {vcm})
 
 * the clock starts at the 20 us start-up bound and runs for a few periods of y only, because at
-* 200 mhz it sets the time step. 5.5 us hold three whole periods at 0.72 mhz after the flops fill.
-.param tclock=20u twindow=5.5u
+* 200 mhz it sets the time step. 6.5 us hold three whole periods of y and q2 at 0.72 mhz, however
+* the window falls in the cycle.
+.param tclock=20u twindow=6.5u
 vclock clk_src 0 pulse(0 {vdd} {tclock} 100p 100p {0.5/fclk-100p} {1/fclk})
 
 .csparam tstop={tclock+twindow}

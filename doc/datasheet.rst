@@ -203,10 +203,9 @@ Characteristics
 
 The figures come from three kinds of netlist, named in the source column:
 
-- transistors, active cells extracted: the whole modulator with both op-amps, the comparator, both DAC
-  switches and the bias from the extracted layouts of their cells (capacitance only), the integrators'
-  resistors and capacitors, the wiring between the blocks and the sampler flops as schematics with
-  their estimated wire capacitance.
+- whole modulator extracted: the drawn whole modulator, its cells and its wiring from one extraction
+  of its layout (capacitance only), with the sampler's flops from the kit's layout extracted in the
+  same way.
 - a list of cells extracted: a block bench with those cells from their extracted layouts.
 - CELL extracted, other cells schematic: a row of that drawn cell's own configuration.
 - model: the behavioural model, fitted at the same corner in the same run, from block benches on the
@@ -229,10 +228,12 @@ Layout
 
 .. image:: opamp_layout.png
 
-Every active cell is drawn by its own klayout.db script under layout/, on the shared primitives of
-layout/primitives.py, and signed off alone by its own configuration: zero DRC errors in the kit's
-KLayout deck and in Magic's rules, an LVS match by Magic and netgen, and one row on the extracted cell
-at tt_1v80_27, ss_1v62_125 and ff_1v98_m40. Antenna and density rules were not run. The op-amp's input
+Every cell, and the whole modulator, is drawn by its own klayout.db script under layout/, on the shared
+primitives of layout/primitives.py, and signed off alone by its own configuration: zero DRC errors in
+the kit's KLayout deck and in Magic's rules, an LVS match by Magic and netgen, and its own row on the
+extracted cell (the op-amp's locked rows at their corners, the others at tt_1v80_27, since the
+modulator's configuration runs the same benches on the same extractions at all five corners). The
+whole modulator's configuration also checks its LEF abstract. Antenna and density rules were not run. The op-amp's input
 pair with its cascodes, its PMOS loads and its CMFB pair are common-centroid rows with dummies, the
 load row the mirror of the input row, the CMFB sense resistors are interleaved, and the Miller MIM
 capacitors sit in one symmetric row. The matched nets of each pair run on neighbouring tracks between
@@ -240,10 +241,12 @@ neighbours of the same kind.
 
 .. image:: comparator_layout.png
 
-The comparator's input pair is common centroid between dummies, with the diode loads and the
-cross-coupled pair interdigitated over it. Rin and the eight Rf units of both sides form one array of
-36 equal stripes with a dummy at each end, each side the mirror of the other, so the ratio that sets Vh
-shares its gradients. y and yb leave at opposite edges, away from the inputs.
+The comparator's input pair is common centroid between dummies, with the cross-coupled pair and the
+diode loads straight over it, and the output stage straight over its mirror beside them, so the
+preamp's high-impedance outputs cross the routing channel as short straight wires. Rin and the eight Rf
+units of both sides form one array of 36 equal stripes with a dummy at each end, each side the mirror
+of the other, so the ratio that sets Vh shares its gradients. y and yb leave at opposite edges, away
+from the inputs.
 
 .. image:: dac_switch_layout.png
 
@@ -255,6 +258,23 @@ exchanged, so outp and outn see the same on-resistance and charge injection.
 The bias cell's mirror and its three output copies share one interdigitated row with dummies, the core
 pair is a common-centroid row of five unit fingers, xr1 is one folded resistor between dummy stripes,
 and the halves of the vcm divider are interleaved between dummies.
+
+.. image:: rc1_layout.png
+
+.. image:: rc2_layout.png
+
+Each integrator's passives form one cell. The resistor strings of both sides lie in one array of equal
+10 kOhm stripes, built from five blocks that are each symmetric about their centre, so R1, R2 and both
+sides share one centroid, with a dummy stripe at each end. The 1.6 pF MIM units of both sides form a
+common-centroid array edged by 2 um dummy strips on one vss frame, with the bottom plates on the
+op-amp's outputs and the top plates on the summing nodes.
+
+.. image:: adsm_layout.png
+
+The whole modulator places these cells in one column, each op-amp under its own passives, so that each
+integrator's summing nodes and outputs stay in one side channel. The summing nodes run on met4 between
+vss shields, y and yb stay in the top row about 43 um from them, vrefh and vrefl run on 2 um met3 over
+the DAC switches, and the supplies form a met3 ring. The script writes the LEF abstract of the macro.
 
 Behavioural model
 -----------------
@@ -344,11 +364,12 @@ Area
 ----
 
 The drawn cells' areas and wiring capacitances are in the table "Drawn cells" above, from the same CI
-run. The sampler and decimator take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted,
-in the ``flow`` bench's routed block. The integrators' passives are not drawn yet. Their MIM capacitors
-alone take 30 plates of 28.13 um x 28.13 um (23 700 um²) and their resistors 166 units of
-0.69 um x 20.12 um (2 300 um² of poly), so the analog part will exceed the sum of the drawn cells, with
-the op-amp twice, plus 26 000 um².
+run. The drawn whole modulator is 187.30 um x 491.31 um, 92 022 um², of which its placed cells take
+66 444 um² and its wiring and spacing 27.8 %. The budget was about 75 000 um² with about 15 % for
+wiring. rc2's MIM array, four columns wide, leaves a 30 um strip beside it in the column of rc1, and
+the bias and the comparator, side by side in the top row, are wider than that column. The sampler and
+decimator take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted, in the ``flow``
+bench's routed block.
 
 Open items
 ----------

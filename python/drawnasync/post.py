@@ -90,14 +90,13 @@ def sampler(folder, vdd, least=3):
     time = table["time"]
     rising, _ = edges(time, table["v(y)"], *band(vdd))
     rising = rising[rising >= STARTUP_BOUND + SAMPLER_FLUSH]
-    periods = len(rising) - 2
-    if periods < least:
-        raise MeasurementError(f"{max(periods, 0)} whole periods of y in the clocked window, {least} needed")
-    _, duty_y = frequency_and_duty(time, table["v(y)"], *band(vdd), rising[0], rising[periods], cycles=periods)
     sampled, _ = edges(time, table["v(q2)"], *band(vdd))
-    sampled = sampled[sampled > rising[0]]
-    if len(sampled) < periods + 1:
-        raise MeasurementError(f"{max(len(sampled) - 1, 0)} whole periods of q2 after y's first, {periods} needed")
+    sampled = sampled[sampled > rising[0]] if len(rising) else sampled[:0]
+    # q2 lags y by two clocks, so y's last period may have no whole twin in q2
+    periods = min(len(rising), len(sampled)) - 1
+    if periods < least:
+        raise MeasurementError(f"{max(periods, 0)} whole periods of y and q2 in the clocked window, {least} needed")
+    _, duty_y = frequency_and_duty(time, table["v(y)"], *band(vdd), rising[0], rising[periods], cycles=periods)
     _, duty_q2 = frequency_and_duty(time, table["v(q2)"], *band(vdd), sampled[0], sampled[periods], cycles=periods)
     return {"duty_y": duty_y, "duty_q2": duty_q2, "duty_difference": abs(duty_q2 - duty_y), "periods": periods}
 

@@ -88,8 +88,8 @@ The model's SNDR at the ff corners, which no row judges, is 59.0 to 59.6 dB, bec
 comparator, DAC switches and bias were drawn. D stayed within 0.00075 of (1 + u)/2 and f/f0 within
 0.003 of 1 - u^2 (doc/transfer.rst). The sweep was not repeated on the extracted cells.
 
-The `top`, `mismatch` and `zero_input` benches and the transfer sweep start the modulator as the chip
-starts. vdd, the references and the input common mode ramp from 0 V over 1 us, the transient starts
+The `top`, `mismatch`, `sampler` and `zero_input` benches and the transfer sweep start the modulator as
+the chip starts. vdd, the references and the input common mode ramp from 0 V over 1 us, the transient starts
 with `uic`, and no operating point is solved, so their run logs say "Operating point simulation skipped
 by 'uic'" and none holds "Transient op". The loop starts by itself. The start-up time is read from the
 start of the ramp to the first of three periods within 1 % of the settled f0 and 0.001 of the settled
@@ -99,11 +99,32 @@ their last 8 us after the step has settled. `mismatch` reads 8 periods from the 
 20 us. The `loop1`, `loop2` and `comparator` benches take their bias current from the extracted bias
 cell at each corner, so their figures follow the 5.5 to 13.2 uA that it delivers there.
 
-Compared with the schematics, the extracted comparator is slower (11.6 to 21.5 ns against 7.4 to
-12.4 ns), and the drawn bias cell delivered 10 % less current at first (7.8 against 8.7 uA at tt),
-because its fingered devices do not behave exactly as the single wide devices of the schematic. xr1
-was shortened from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again
-(8.2 uA at tt). With both, f0 at tt fell from 0.987 to 0.952 MHz.
+Every whole-loop bench holds the sampler's clock low, with the flop as load, because a running 200 MHz
+clock sets the time step of the whole run (1295 s for `top` at tt_1v80_27 in CI with the clock, 362,526
+time points). Their maximum step is 2 ns, and 4 ns for `mismatch`, which reads D alone. At 4 ns the
+extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns, while D over the
+mismatch window moved by 5e-5. The `sampler` bench runs the two flops clocked on transistors for 6.5 us
+from the start-up bound, at zero input, and row `sampler_duty` bounds |D(q2) - D(y)| at 0.01 over the
+same whole periods, at ss_1v62_125 and ff_1v98_m40, the slowest and the fastest limit cycle.
+
+The drawn comparator is slower than its schematic. With the bias and DAC switches on their schematics
+(signoff/comparator.toml with the two missing corners added, extracted and with `--schematic`), its
+delay at the loop's input slope was 2.1 to 2.3 times the schematic's as first drawn, because the
+preamp's outputs ran along the routing channel. Drawn again with the preamp and output stage in
+columns, it is 1.28 to 1.45 times (doc/failures/comparator_preamp_routing.rst), against an aim of 1.2
+that signoff/pending lists as unmet:
+
+| corner | schematic (ns) | first drawing (ns) | drawn now (ns) | ratio |
+|---|---|---|---|---|
+| tt_1v80_27 | 6.79 | 14.82 | 9.08 | 1.34 |
+| ss_1v62_m40 | 9.10 | 19.50 | 13.20 | 1.45 |
+| ss_1v62_125 | 8.08 | 16.82 | 11.30 | 1.40 |
+| ff_1v98_m40 | 5.62 | 12.70 | 7.18 | 1.28 |
+| ff_1v98_125 | 5.22 | 11.31 | 7.18 | 1.38 |
+
+The drawn bias cell delivered 10 % less current at first (7.8 against 8.7 uA at tt), because its
+fingered devices do not behave exactly as the single wide devices of the schematic. xr1 was shortened
+from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again (8.2 uA at tt).
 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
 and passives (`make crossings`) before the cells were drawn. Every row was met there, as recorded in
