@@ -177,7 +177,9 @@ absolute spread of R4 C2 and tau.
 The sweep above is the transistor-level run of ``make transfer`` at tt_1v80_27 (doc/transfer.rst has its
 table and run). D stays within 0.00075 of (1 + u)/2 and f/f0 within 0.003 of 1 - u^2 from u = -0.8 to
 +0.8. That run predates the drawing of the comparator, DAC switches and bias, and its bench then
-started from an operating point. It was not repeated on the extracted cells.
+started from an operating point. On the extracted whole only u = -0.8 and -0.7 have run so far, at a
+4 ns maximum step (D 0.10069 and 0.15055), and the plot, the limit cycle below and the loop gain are
+not yet made from it.
 
 Start-up
 ~~~~~~~~
