@@ -50,11 +50,12 @@ The figures below were printed by the `signoff run` of every configuration in si
 (`.ci/run` with an empty HOME on a clean clone of commit 254ca68), in build/signoff/NAME/. Every
 transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
-leaf cells in the block benches, and the kit's flop from its own layout. signoff's table reads all 35
-judged rows of signoff/drawnasync.toml as met on extractions in that run, except `sampler_duty`, which
-gave no value at ss_1v62_125 because its 5.5 us window then held two whole periods of y and three were
-needed. The window is 6.5 us since commit 9efac4f (sampler row below). The other seven configurations
-ended SIGNOFF PASS. The worst value over the corners named is given, with the corner where it occurs.
+leaf cells in the block benches, and the kit's flop from its own layout. In that run `sampler_duty`
+gave no value at ss_1v62_125, because its 5.5 us window held two whole periods of y and three were
+needed. Commit 9efac4f gave it a 6.5 us window and changed nothing else that any bench simulates, and
+its CI run (clean clone, empty HOME, 2136 s) ended SIGNOFF PASS on all eight configurations, with
+signoff's table reading all 36 judged rows of signoff/drawnasync.toml as met on extractions and no run
+log holding "Transient op". The sampler row below and doc/figures.rst come from that run. The worst value over the corners named is given, with the corner where it occurs.
 doc/datasheet.rst has every row with its min, typical and max.
 
 | figure | limit | result | corners | bench, source |
@@ -76,7 +77,7 @@ doc/datasheet.rst has every row with its min, typical and max.
 | comparator delay at 0.5 V/us | 1 to 40 ns | 7.5 to 14.2 ns (ss_1v62_m40) | all five | `comparator`, extracted |
 | DAC switch on-resistance | at most 2 kOhm | 1.38 kOhm (ss_1v62_m40) | all five | `comparator`, extracted |
 | f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.748 to 0.753 | all five | `top`, whole extracted |
-| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | see the sampler row below | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
+| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.0019 (ss_1v62_125, 4 periods), 0.00018 (ff_1v98_m40) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted, run of 9efac4f |
 | model f0 against the transistors' | at most 5 % | 1.24 % (ss_1v62_m40), 0.86 % at tt | all five | `model`, fitted at the corner on the extracted cells |
 | model f0 | 0.6 to 1.5 MHz | 0.742 (ss_1v62_125) to 1.314 (ff_1v98_m40) MHz | all five | `model` |
 | in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.06 dB (ss_1v62_m40), 62.11 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
@@ -136,6 +137,29 @@ from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
 and passives (`make crossings`) before the cells were drawn. Every row was met there, as recorded in
 doc/crossings.rst. The crossings were not run again on the extracted whole.
+
+Each whole-loop bench's step was checked by `make steps` at tt_1v80_27 and ss_1v62_m40, at its maximum
+step and at a quarter of it, on the extracted whole of 254ca68 (the mismatch bench without mismatch).
+No judged figure moved by more than a tenth of its margin, the start-up compared through its
+interpolated crossing time. The 0.5 ns runs of `top` ran beside CI, and their logs were rebuilt from
+their run folders' run.log and post.log. The sampler bench's own check did not run.
+
+| bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |
+|---|---|---|---|---|---|---|---|
+| mismatch | ss_1v62_m40 | duty_error | 0.00024195 | 0.000192525 | 4.94e-05 | 0.00148 | within |
+| mismatch | tt_1v80_27 | duty_error | 0.00023292 | 0.000382671 | 0.00015 | 0.00148 | within |
+| top | ss_1v62_m40 | duty_m05 | 0.25005 | 0.250138 | 8.8e-05 | 0.002 | within |
+| top | ss_1v62_m40 | duty_p05 | 0.74965 | 0.749659 | 9e-06 | 0.00197 | within |
+| top | ss_1v62_m40 | duty_zero_error | 2.75e-05 | 0.000166552 | 0.000139 | 0.000297 | within |
+| top | ss_1v62_m40 | f0_mhz | 0.78101 | 0.779363 | 0.00165 | 0.0181 | within |
+| top | ss_1v62_m40 | power_mw | 0.38516 | 0.385164 | 4e-06 | 0.221 | within |
+| top | ss_1v62_m40 | startup_crossing_us | 17.692 | 17.8146 | 0.123 | 0.222 | within |
+| top | tt_1v80_27 | duty_m05 | 0.25045 | 0.250512 | 6.2e-05 | 0.00196 | within |
+| top | tt_1v80_27 | duty_p05 | 0.74944 | 0.749352 | 8.8e-05 | 0.00194 | within |
+| top | tt_1v80_27 | duty_zero_error | 4.58e-06 | 0.000144371 | 0.00014 | 0.0003 | within |
+| top | tt_1v80_27 | f0_mhz | 0.97747 | 0.972545 | 0.00492 | 0.0377 | within |
+| top | tt_1v80_27 | power_mw | 0.66506 | 0.665001 | 5.9e-05 | 0.193 | within |
+| top | tt_1v80_27 | startup_crossing_us | 13.168 | 13.5927 | 0.425 | 0.634 | within |
 
 ## Layout
 
@@ -294,7 +318,10 @@ between 19 and 224 s. The wall time of every bench, from the files that each run
 | rc1 | rc1 | 1 | 14 | 14 |
 | rc2 | rc2 | 1 | 16 | 16 |
 
-The processor time (user and system) of the whole run was 206 minutes (`times` at the end of .ci/run:
+The CI run of 9efac4f took 193.6 minutes of processor time (191 min 55 s user, 1 min 42 s system), of
+which `mismatch` took 5047 s, `top` 1570 s, `sampler` 1239 s, `model` 1174 s and `flow` 999 s, with the
+0.5 ns step runs below beside it at low priority. The processor time (user and system) of the run of
+254ca68 was 206 minutes (`times` at the end of .ci/run:
 204 min 12 s user and 1 min 51 s system), against a budget of 150 minutes that signoff/pending lists as
 unmet. Four runs of `make steps` and the transfer sweep ran beside CI at low priority during that run,
 which makes every figure below somewhat high. .ci/run samples the user and system time of every process
