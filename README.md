@@ -111,7 +111,7 @@ Every whole-loop bench holds the sampler's clock low, with the flop as load, bec
 clock sets the time step of the whole run (1295 s for `top` at tt_1v80_27 in CI with the clock, 362,526
 time points). Their maximum step is 2 ns, and 4 ns for `mismatch`, which reads D alone. At 4 ns the
 extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns, while D over the
-mismatch window moved by 5e-5. The `sampler` bench runs the two flops clocked on transistors for 6.5 us
+mismatch window moved by at most 1.5e-4 (tt_1v80_27). The `sampler` bench runs the two flops clocked on transistors for 6.5 us
 from the start-up bound, at zero input, and row `sampler_duty` bounds |D(q2) - D(y)| at 0.01 over the
 same whole periods, at ss_1v62_125 and ff_1v98_m40, the slowest and the fastest limit cycle.
 
