@@ -61,6 +61,7 @@ itp0 tp0 vg 10u
 itn0 tn0 vg 10u
 
 .control
+set num_threads=1
 tran 0.1n 18u 0 $&cmax
 let vmid = vddc/2
 let vd = v(inp) - v(inn)

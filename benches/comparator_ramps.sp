@@ -51,6 +51,7 @@ rdn2 dn2 vg 200k
 xff 0 y 0 0 vddl vddl q sky130_fd_sc_hd__dfxtp_1
 
 .control
+set num_threads=1
 tran 0.2n $&t4c 0 0.5n
 let vmid = vddc/2
 let vd = v(inp) - v(inn)

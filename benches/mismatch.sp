@@ -1,5 +1,7 @@
 drawnasync mismatch: zero-input duty cycle of one mismatch sample
 
+.options klu
+
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice
@@ -18,6 +20,7 @@ vclock clk_src 0 0
 .csparam tmax={tmax}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y)

@@ -30,6 +30,7 @@ vutop utop mid 0
 vubottom ubottom mid dc 0 ac 1
 
 .control
+set num_threads=1
 ac lin 1 100k 100k
 let w = 2*pi*100e3
 let r_unit = -1/real(i(vuin))

@@ -1,5 +1,7 @@
 drawnasync sampler: the two flops clocked on transistors behind the whole modulator, at zero input
 
+.options klu
+
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice
@@ -18,6 +20,7 @@ vclock clk_src 0 pulse(0 {vdd} {tclock} 100p 100p {0.5/fclk-100p} {1/fclk})
 .csparam tmax={tmax}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y) v(q2)

@@ -32,6 +32,7 @@ xload_cmp ibias_cmp ibias_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.5
 cload_vcm vcm 0 100f
 
 .control
+set num_threads=1
 * running current at full supply
 op
 let irun = abs(i(vsense))

@@ -1,5 +1,7 @@
 drawnasync top: whole modulator from its supply ramp, then at u = 0, +0.5 and -0.5
 
+.options klu
+
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice
@@ -25,6 +27,7 @@ vclock clk_src 0 0
 .csparam tmax={tmax}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y) v(sp) v(sn) vanalog#branch

@@ -1,5 +1,7 @@
 drawnasync transfer: whole modulator at one input u
 
+.options klu
+
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice
@@ -19,6 +21,7 @@ vclock clk_src 0 0
 .csparam tmax={tmax}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y) v(sp) v(sn) v(xadsm.out1p) v(xadsm.out1n) v(xadsm.out2p) v(xadsm.out2n)

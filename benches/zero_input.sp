@@ -1,5 +1,7 @@
 drawnasync zero input: the transistors' limit cycle for the model, as long as the model's f0 needs
 
+.options klu
+
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice
@@ -16,6 +18,7 @@ vclock clk_src 0 0
 .csparam tmax={tmax}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(y)

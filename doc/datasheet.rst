@@ -275,7 +275,7 @@ op-amp's outputs and the top plates on the summing nodes.
 
 The whole modulator places these cells in one column, each op-amp under its own passives, so that each
 integrator's summing nodes and outputs stay in one side channel. The summing nodes run on met4 between
-vss shields, y and yb stay in the top row about 43 um from them, vrefh and vrefl run on 2 um met3 over
+vss shields, y and yb stay in the top row away from them, vrefh and vrefl run on 2 um met3 over
 the DAC switches, and the supplies form a met3 ring. The script writes the LEF abstract of the macro.
 
 Behavioural model
@@ -366,10 +366,12 @@ Area
 ----
 
 The drawn cells' areas and wiring capacitances are in the table "Drawn cells" above, from the same CI
-run. The drawn whole modulator is 187.30 um x 491.31 um, 92 022 um², of which its placed cells take
-66 444 um² and its wiring and spacing 27.8 %. The budget was about 75 000 um² with about 15 % for
-wiring. rc2's MIM array, four columns wide, leaves a 30 um strip beside it in the column of rc1, and
-the bias and the comparator, side by side in the top row, are wider than that column. The sampler and
+run, in which rc2's MIM array was four columns wide. With its array five columns wide, rc2's drawn
+layout is 157.05 um x 163.71 um, 25 711 um². The drawn whole modulator is 182.77 um x 446.48 um,
+81 603 um², as its layout script prints it for the drawn layout, of which its placed cells take
+67 552 um² and its wiring and spacing 17.2 %. The budget was about 75 000 um² with about 15 % for
+wiring. rc1 and rc2 fill one column, but the bias and the comparator, side by side in the top row, are
+about 20 um wider than that column and set the width of the side channels. The sampler and
 decimator take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted, in the ``flow``
 bench's routed block.
 

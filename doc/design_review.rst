@@ -340,5 +340,5 @@ covered by the run named.
        about 63,500 um2 of MIM alone.
      - medium
      - Each MIM array is edged by 2 um dummy strips of capm on one vss frame. rc1 and rc2 take
-       16,247 and 24,602 um2.
+       16,247 and 25,711 um2.
      - area figures of signoff/rc1.toml and signoff/rc2.toml

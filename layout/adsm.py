@@ -59,15 +59,19 @@ def at(pins, name):
 # integrator's summing nodes and outputs thus stay in one side channel; out1 climbs the west channel
 # to rc2's inputs and out2 the east channel to the comparator. The bias and the comparator share the
 # top row, with the DAC switches over the comparator's west end.
+# The top row is wider than the column and sets the west channel's width. WEST is the least it may
+# be, which keeps ibias2's via stack in the bias clear of the bias's met3 riser.
 RING_WIDTH = 1200
 RING_GAP = 400
-EDGE = 2 * RING_WIDTH + RING_GAP + 800
-WEST = 16050
-EAST = 7000
-ROW = 1500
-MID = 7400
+EDGE = 2 * RING_WIDTH + RING_GAP + 300
+WEST = 13100
+EAST = 6200
+ROW = 300
+MID = 5100
+SPLIT = 2200
 
-column_w = EDGE + WEST
+top_width = size("bias").width() + SPLIT + size("comparator").width() - EAST
+column_w = EDGE + max(WEST, top_width - size("rc1").width())
 opamp1_box, opamp1 = cell.place("opamp", column_w, EDGE)
 rc1_box, rc1 = cell.place("rc1", column_w, opamp1_box.top + ROW, turn=2, mirror=True)
 column_e = rc1_box.right
@@ -76,16 +80,16 @@ rc2_box, rc2 = cell.place("rc2", column_e - size("rc2").width(), opamp2_box.top 
 
 top_row = rc2_box.top + MID
 bias_box, bias = cell.place("bias", EDGE, top_row)
-comparator_box, comparator = cell.place("comparator", column_e + 4900 - size("comparator").width(), top_row)
-assert comparator_box.left - bias_box.right >= 3600, "no room for the gap between the bias and the comparator"
-dac_bottom = comparator_box.top + 2200
+comparator_box, comparator = cell.place("comparator", column_e + EAST - size("comparator").width(), top_row)
+assert comparator_box.left - bias_box.right >= SPLIT, "no room for the gap between the bias and the comparator"
+# the reference lines over the DAC switches must clear the bias's met3, should the comparator shrink
+dac_bottom = max(comparator_box.top + 300, bias_box.top + 4600 - size("dac_switch").height())
 dac1_box, dac1 = cell.place("dac_switch", comparator_box.left + 1000, dac_bottom)
 dac2_box, dac2 = cell.place("dac_switch", dac1_box.right + 1500, dac_bottom)
 dac1_x, dac2_x = dac1_box.left + 5870, dac2_box.left + 5870
-strip = dac1_box.top + 1500
 
 width = column_e + EAST + EDGE
-height = strip + 4400 + EDGE
+height = dac1_box.top + EDGE
 
 # supply ring, vss outside and vdd inside, both on met3; every leaf's rails run out to it on met1
 ring = {}
@@ -121,7 +125,7 @@ TRACK = 400
 west_tracks = ["ibias1", "ibias2", "dac2n", "dac2p", "dac1n", "dac1p", "out1n", "out1p", "vcm"]
 east_tracks = ["ibias2", "vcm", "out2n", "out2p"]
 track = {("w", net): column_w - 4000 - k * 800 for k, net in enumerate(west_tracks)}
-track.update({("e", net): column_e + 4000 + k * 800 for k, net in enumerate(east_tracks)})
+track.update({("e", net): column_e + 3800 + k * 700 for k, net in enumerate(east_tracks)})
 reach = {}
 
 
@@ -182,8 +186,15 @@ for name, net in (("outp", "out2p"), ("outn", "out2n")):
     tap("e", net, *at(rc2, name))
 tap("w", "out1p", *at(rc2, "inp"))
 tap("w", "out1n", *at(rc2, "inn"))
-tap("e", "out2p", *at(comparator, "inp"))
-tap("e", "out2n", *at(comparator, "inn"))
+
+# out2 climbs on met4 over the comparator's east end, which has no met3 or met4, onto its input pins
+for name, net in (("inp", "out2p"), ("inn", "out2n")):
+    x, y = track["e", net], at(comparator, name)[1]
+    low = comparator_box.bottom - 500
+    drop(x, low)
+    extend(("e", net), low)
+    wire("met4", 300, (x, low), (x, y))
+    stack(x, y)
 
 # bias currents and the common-mode reference into the op-amps
 tap("w", "ibias1", *at(opamp1, "ibias"))
@@ -195,22 +206,22 @@ tap("e", "vcm", *at(opamp2, "vcm"))
 # They come down on met4 over the bias's own lower half, which has no met3 or met4, from via stacks
 # inside free stretches of their tracks.
 bias_x = bias_box.left + 200
-for name, net, level in (("ibias_op1", "ibias1", 4900), ("ibias_op2", "ibias2", 4900)):
+for name, net in (("ibias_op1", "ibias1"), ("ibias_op2", "ibias2")):
     x, y = track["w", net], at(bias, name)[1]
     stack(x, y)
-    wire("met4", 300, (x, y), (x, top_row - level))
-    drop(x, top_row - level)
-    extend(("w", net), top_row - level)
+    wire("met4", 300, (x, y), (x, top_row - 4250))
+    drop(x, top_row - 4250)
+    extend(("w", net), top_row - 4250)
 x, y = bias_x + 47000, at(bias, "vcm_out")[1]
 stack(x, y)
-wire("met4", 300, (x, y), (x, top_row - 5600), (track["w", "vcm"], top_row - 5600))
-drop(track["w", "vcm"], top_row - 5600)
-extend(("w", "vcm"), top_row - 5600)
+wire("met4", 300, (x, y), (x, top_row - 4900), (track["w", "vcm"], top_row - 4900))
+drop(track["w", "vcm"], top_row - 4900)
+extend(("w", "vcm"), top_row - 4900)
 x, y = bias_x + 52000, at(bias, "ibias_cmp")[1]
 # the comparator has no met4, so ibias_cmp climbs over its west end and drops onto its pin there
 target = at(comparator, "ibias")
 stack(x, y)
-wire("met4", 300, (x, y), (x, top_row - 6300), (target[0], top_row - 6300), target)
+wire("met4", 300, (x, y), (x, top_row - 900), (target[0], top_row - 900), target)
 stack(*target)
 
 # crossing to the east channel
@@ -241,13 +252,15 @@ for net, level, offset, name in (("dac1n", 8000, 1700, "refn"), ("dac1p", 7000, 
 # DAC switches
 # Each pin is reached by a via stack on its own track inside the cell, which has no met4, and leaves
 # on met4: the references north, y, yb and the outputs south over the comparator, which has none.
+# The cell has no met3 in its top 6 um or its bottom 3 um, so the reference lines run over its top
+# and y and yb under its bottom.
 DAC_STUBS = {"vrefl": (-4200, "n"), "vrefh": (-3000, "n"), "y": (-3500, "s"), "yb": (-2800, "s"),
              "outp": (-1800, "s"), "outn": (2000, "s")}
 comparator_top = comparator_box.top
-levels = {"y": comparator_top + 800, "yb": comparator_top + 1600}
-band = {"dac1p": top_row - 1800, "dac1n": top_row - 2600, "dac2p": top_row - 3400,
-        "dac2n": top_row - 4200}
-lines = {"vrefl": strip + 1000, "vrefh": strip + 3400}
+levels = {"y": comparator_top + 600, "yb": comparator_top + 1300}
+band = {"dac1p": top_row - 1300, "dac1n": top_row - 2050, "dac2p": top_row - 2800,
+        "dac2n": top_row - 3550}
+lines = {"vrefh": dac1_box.top - 3600, "vrefl": dac1_box.top - 1200}
 outputs = {(1, "outn"): "dac1p", (1, "outp"): "dac1n", (2, "outp"): "dac2p", (2, "outn"): "dac2n"}
 for index, (pins, origin) in enumerate(((dac1, dac1_x), (dac2, dac2_x)), 1):
     for name, (offset, way) in DAC_STUBS.items():
@@ -270,9 +283,9 @@ tap("w", "dac2p", *at(rc2, "refp"))
 tap("w", "dac2n", *at(rc2, "refn"))
 
 # y leaves the comparator's north edge on met3, and yb its south edge, from where it climbs on met4
-# over the comparator, which has none. Each runs west over the DAC switches' stubs on its own level,
-# and both stay in the top row, far from the summing nodes.
-gap = [bias_box.right + 600, bias_box.right + 2600]
+# over the comparator, which has none. Each runs west under the DAC switches to their stubs on its own
+# level, and both stay in the top row, far from the summing nodes.
+gap = [bias_box.right + 500, bias_box.right + 1500]
 exits = {"vrefh": dac2_x + 3000, "vrefl": dac2_x + 4500, "y": dac2_x + 6200, "yb": dac2_x + 7400}
 west_stub = {net: dac1_x + DAC_STUBS[net][0] for net in ("y", "yb")}
 below = comparator_box.bottom - 500
@@ -286,13 +299,16 @@ drop(x, levels["yb"])
 wire("met3", 330, (x, levels["yb"]), (west_stub["yb"], levels["yb"]))
 
 # vrefl joins the bias's east end in the gap and runs under the comparator to its south pin, then
-# rises in the gap to its line
+# rises in the gap on met4 over the vrefh line to its own
 x, y = at(bias, "vrefl")
 wire("met2", 300, (x, y), (gap[0], y))
 cell.via("via2", gap[0], y, ["met2", "met3"])
+drop(gap[0], y)
+wire("met4", 400, (gap[0], y), (gap[0], lines["vrefl"]))
+drop(gap[0], lines["vrefl"])
 x, y = at(comparator, "vrefl")
 wire("met3", 330, (x, y), (x, below), (gap[0], below))
-wire("met3", 400, (gap[0], below), (gap[0], lines["vrefl"]))
+wire("met3", 400, (gap[0], below), (gap[0], at(bias, "vrefl")[1]))
 
 # references
 # Two 2 um met3 lines over the DAC switches, fed from the north edge, so the switches' sources see
@@ -315,10 +331,13 @@ wire("met4", 600, (gap[1], at(bias, "vdd_start")[1]), (gap[1], ring["vdd"][2]))
 pillar(gap[1] - 400, ring["vdd"][2] - 500, gap[1] + 400, ring["vdd"][2] + 500, "met3", "met4")
 
 # DAC supplies, from their rails' east ends up to the rings
-for net, offset in (("vdd", 9000), ("vss", 10500)):
+# vss turns north on met1 before its pillar, which would otherwise land on the y and yb lines
+for net, offset, rise in (("vdd", 9000, 0), ("vss", 10500, 1500)):
     y = dac1[net][2]
     x = dac2_x + offset
     box("met1", dac1_box.left + 300, y - 355, x, y + 355)
+    box("met1", x - 400, y - 355, x + 400, y + rise + 355)
+    y += rise
     pillar(x - 400, y - 355, x + 400, y + 355, "met1", "met4")
     wire("met4", 600, (x, y), (x, ring[net][2]))
     pillar(x - 400, ring[net][2] - 500, x + 400, ring[net][2] + 500, "met3", "met4")

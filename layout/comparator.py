@@ -81,19 +81,26 @@ PMOS_ROW = [
     ("sp", ["xi1p"]), ("sn", ["xi2p"]), ("yb", ["xi4p"]), ("y", ["xi3p"]),
 ]
 
-# The preamp's PMOS drops come down on met1 as the NMOS drops come up, and each contact lies over
-# one of its own net, so the two meet in one straight wire. A PMOS gate lies over an NMOS gate
-# whose track is lower (gp, gn and mir under outa and outb), so their drops never overlap.
-CORE = {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "dummy_p"}
+# Each PMOS contact of the preamp and of the inverters lies over an NMOS contact of its own net,
+# and the two drops meet in one straight met1 wire across the channel. The input pair and the
+# preamp's PMOS devices have their gate heads on the far side of their rows, so gp, gn and tail run
+# under the NMOS row and outa and outb over the PMOS row, and no gate drop lies beside a preamp drain.
+CORE = {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "dummy_p", "xi1p", "xi2p", "xi3p", "xi4p"}
+FAR = {"gp", "gn", "outa", "outb"}
 
 # routing channel: one met2 track for each group of nets, from the bottom up
-# Nets whose spans do not meet share a track. gp and gn lie between fbp and fbn, and the preamp's
-# outputs high above them and a free track apart, so each pair sees like neighbours. tail lies
-# below both outputs, so its drops end short of their PMOS gate drops.
+# Nets whose spans do not meet share a track. gp and gn lie a free track apart, because coupling
+# between them slows the comparator, and each sees its own feedback node on its other side.
 TRACKS = [
-    ["ibias", "mir", "fbp"], ["pb", "gp"], ["nb", "gn"], ["out", "fbn"], ["tail", "sp", "vrefl"], ["outa", "sn"],
-    ["y", "inp"], ["outb", "yb", "inn"],
+    ["ibias", "mir", "fbp"], ["pb", "gp"], ["nb"], ["gn"], ["out", "fbn"], ["sp", "vrefl"], ["sn"],
+    ["y", "inp"], ["yb", "inn"],
 ]
+
+# tracks under the NMOS row and over the PMOS row, from the bottom up
+# outb takes the lower track, which picks up less from the vdd straps, because it drives y's
+# falling edge through xm8, the slower edge at the ss corners.
+UNDER = [["gn"], ["tail"], ["gp"]]
+OVER = [["outb"], ["outa"]]
 
 # The tracks start over the p-tap ring and end just below the n-well ring, close to both rows.
 BASE = -1000
@@ -103,13 +110,26 @@ RES_PITCH = 830
 cell = Canvas("comparator", MOS, RES)
 
 
+def route(tracks, base, pitch, *args, until=None):
+    taken = [drop for drop in cell.drops if drop[0] in sum(tracks, []) and (until is None or drop[1] < until)]
+    drops = cell.drops
+    cell.drops = taken
+    result = cell.channel(tracks, base, pitch, *args)
+    cell.drops = [drop for drop in drops if drop not in taken]
+    return result
+
+
+def levels(tracks, base):
+    return {net: base + k * TRACK_PITCH for k, group in enumerate(tracks) for net in group}
+
+
 def place(row, x, edge, facing, supply, rail, style, core_style=None):
     for start, fingers in row:
+        kind = core_style if fingers[0] in CORE and core_style else style
         if fingers[0] in ASIDE:
-            x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, style) + GAP
+            x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, kind) + GAP
         else:
-            kind = core_style if fingers[0] in CORE and core_style else style
-            x = cell.island(x, edge, facing, start, fingers, supply, rail, kind) + GAP
+            x = cell.island(x, edge, facing, start, fingers, supply, rail, kind, FAR) + GAP
 
 
 # NMOS row in its p-tap ring, with room for the risers at its east end
@@ -145,11 +165,21 @@ cell.box("met1", nmos_right + 3400, vss_rail - 505, array_left - 2000, vss_rail 
 cell.stripes(ARRAY, array_left, array_top, RES_PITCH, floor)
 
 # links of the array on their own tracks above it
-links = sum(LINKS, [])
-drops = cell.drops
-cell.drops = [drop for drop in drops if drop[0] in links]
-cell.channel(LINKS, array_top + 2200, TRACK_PITCH)
-cell.drops = [drop for drop in drops if drop[0] not in links]
+route(LINKS, array_top + 2200, TRACK_PITCH)
+
+# gp, gn and tail under the input pair, gp and gn rising into the channel east of its dummy
+pair_back = -2000 - nm(MOS["xm1"][1])
+under_base = pair_back - 1100 - (len(UNDER) - 1) * TRACK_PITCH
+under, above = levels(UNDER, under_base), levels(TRACKS, BASE)
+gap = nmos_left + cell.row_length(NMOS_ROW[:6]) + GAP // 2
+for net, x in (("gn", gap - 250), ("gp", gap + 250)):
+    cell.drops.append((net, x, above[net], "met1"))
+route(UNDER, under_base, TRACK_PITCH, until=gap + GAP)
+for net, x in (("gn", gap - 250), ("gp", gap + 250)):
+    cell.drops.append((net, x, under[net], "met1"))
+
+# preamp outputs over the PMOS row
+route(OVER, pmos_edge + nm(MOS["xm3"][1]) + 1100, 2 * TRACK_PITCH)
 
 # drops onto the tracks
 # inp and inn run from the same stripe to the east edge, ibias to the west edge, and y, yb and
@@ -160,7 +190,7 @@ west = 1000 - RING - 125 + 300
 risers = {"vrefl": nmos_right + 600, "y": nmos_right + 1400, "yb": nmos_right + 2200}
 reach = {"inp": (inputs, east), "inn": (inputs, east), "ibias": (west, west)}
 reach.update({net: (x, x) for net, x in risers.items()})
-track_y, spans = cell.channel(TRACKS, BASE, TRACK_PITCH, stack_y, reach)
+track_y, spans = route(TRACKS, BASE, TRACK_PITCH, stack_y, reach)
 
 # y leaves at the top, yb and vrefl at the bottom
 bounds = cell.top.bbox()

@@ -124,11 +124,12 @@ class Canvas:
         self.box("npc", x0 - SD // 2, edge + facing * 150, x1 + SD // 2, edge + facing * 520)
         return near - facing * 60
 
-    def island(self, x, edge, facing, start, fingers, supply, rail, style):
+    def island(self, x, edge, facing, start, fingers, supply, rail, style, far=()):
         """One diffusion of fingers from x, its channel-side edge at edge; returns its right end.
 
         The net at the left end is start, and each finger continues from the net before it. A terminal
-        on supply goes straight to the rail at y = rail on met1; the others become drops.
+        on supply goes straight to the rail at y = rail on met1; the others become drops. Gates on
+        supply or on a net in far have their heads on the back edge.
         """
         model, width, length = self.mos[fingers[0]][:3]
         width, length = nm(width), nm(length)
@@ -157,7 +158,7 @@ class Canvas:
         for k, name in enumerate(fingers):
             gate = self.mos[name][4]
             x0 = x + SD + k * (length + SD)
-            side, direction = (back, -facing) if gate == supply else (edge, facing)
+            side, direction = (back, -facing) if gate == supply or gate in far else (edge, facing)
             self.box("poly", x0, edge + facing * 150, x0 + length, back - facing * 150)
             pad = self.gate_head(x0, x0 + length, side, direction)
             if gate == supply:

@@ -7,8 +7,10 @@ from primitives import Canvas, pack, strings
 # n side. The three units that R4 has over R3 on each side sit at the array's centre as
 # [4p | 4n 4n | 4p 4p | 4n], which leaves either R4 27 nm off the common centroid. One dummy stripe
 # closes each end.
-# C2 is twenty 1.6 pF units in the columns P N N P, common centroid in both directions. Narrow dummy
-# strips of capm edge the array at the unit gap.
+# C2 is twenty 1.6 pF units in five columns of four, P N N N P with one P unit in the second column
+# and its image in the fourth, so the pattern is symmetric about the array's centre and both sides
+# share that centroid in both directions. Each of the two P units links to the P column beside it.
+# Narrow dummy strips of capm edge the array at the unit gap.
 BLOCK = ["r3p", "r4p", "r3n", "r4n", "r4n", "r3n", "r4p", "r3p"]
 EXTRA = [("r4p", 1), ("r4n", 2), ("r4p", 2), ("r4n", 1)]
 PAIRS = [(string, 2) for string in BLOCK]
@@ -18,7 +20,7 @@ RES["dummy"] = ("vss", "vss", 20.12, 1)
 ARRAY = ["dummy"] + NAMES + ["dummy"]
 
 P, N = ("sump", "outp"), ("sumn", "outn")
-COLUMNS = [[P] * 5, [N] * 5, [N] * 5, [P] * 5]
+COLUMNS = [[P] * 4, [N, P, N, N], [N] * 4, [N, N, P, N], [P] * 4]
 
 WEST = ["inp", "refp", "inn", "refn"]
 EAST = ["outp", "sump", "sumn", "outn"]
@@ -69,4 +71,4 @@ for net in WEST:
 for net in EAST:
     cell.label(net, "met2", width - 100, track_y[net])
 
-cell.write("doc/rc2_layout.png", (800, 1200))
+cell.write("doc/rc2_layout.png", (1000, 1000))

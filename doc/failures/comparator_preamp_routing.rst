@@ -47,17 +47,117 @@ C`` on a scratch configuration that adds ss_1v62_m40 and ff_1v98_125 to signoff/
 that only the comparator differs between the runs. The schematic column ran with ``--schematic``, the
 others on the extraction of the layout named.
 
-============ ============= ================ ============== ===============
-corner       schematic (ns) before, extracted after, extracted after / schematic
-============ ============= ================ ============== ===============
-tt_1v80_27   6.79          14.82            9.08           1.34
-ss_1v62_m40  9.10          19.50            13.20          1.45
-ss_1v62_125  8.08          16.82            11.30          1.40
-ff_1v98_m40  5.62          12.70            7.18           1.28
-ff_1v98_125  5.22          11.31            7.18           1.38
-============ ============= ================ ============== ===============
+=========== ============== ================= ================ =================
+corner      schematic (ns) before, extracted after, extracted after / schematic
+=========== ============== ================= ================ =================
+tt_1v80_27  6.79           14.82             9.08             1.34
+ss_1v62_m40 9.10           19.50             13.20            1.45
+ss_1v62_125 8.08           16.82             11.30            1.40
+ff_1v98_m40 5.62           12.70             7.18             1.28
+ff_1v98_125 5.22           11.31             7.18             1.38
+=========== ============== ================= ================ =================
 
-The extracted delay is still 28 to 45 % above the schematic's, against the 20 % aimed at. What remains
-is spread over many nets. Removing every capacitor between out and mir, outa or outb from the new
-extraction took the delay at tt_1v80_27 only from 9.08 to 8.35 ns, and removing every capacitor on
-tail from 9.08 to 8.90 ns.
+The extracted delay was still 28 to 45 % above the schematic's, against the 20 % aimed at. What
+remained was spread over many nets. Removing every capacitor between out and mir, outa or outb from
+that extraction took the delay at tt_1v80_27 only from 9.08 to 8.35 ns, and removing every capacitor
+on tail from 9.08 to 8.90 ns.
+
+Coupling into the preamp
+------------------------
+
+At the loop's input slope the comparator does not regenerate. out follows outa - outb almost
+statically, and y switches once the preamp's output has moved far enough for out to reach the first
+inverter's threshold. The delay is therefore set by how far outa - outb lags its static value, and
+each capacitance on gp, gn, outa and outb adds to that lag. This was seen in the waveforms of the
+extracted bench at tt_1v80_27 and ss_1v62_m40. At ss_1v62_m40 out ramps from 0.1 to 0.9 V over the
+whole delay, while sp and y stay put until its last nanosecond.
+
+The device parasitics are not the cause. The extracted drain and source areas and perimeters of the
+high-impedance nodes are below the schematic's ad, as, pd and ps, because the fingers share their
+diffusions.
+
+====== ================================= =====================================
+net    area (um2), schematic / extracted perimeter (um), schematic / extracted
+====== ================================= =====================================
+outa   4.35 / 3.74                       31.7 / 26.1
+outb   4.35 / 3.91                       31.7 / 27.1
+out    1.74 / 1.02                       13.2 / 7.4
+tail   16.2 / 9.5                        114 / 60
+====== ================================= =====================================
+
+What counts is coupling that works against the input. Capacitance from outa to gp and from outb to
+gn is multiplied by the preamp's gain, and capacitance between gp and gn acts twice on the
+difference. The figures below were found by removing one net pair's capacitors at a time from a copy
+of the extraction, run through the ``extracted`` key of the scratch configuration named under the
+tables. Removing outa-gp and outb-gn took the delay at tt_1v80_27 from 9.08 to 8.37 ns, gp-gn to
+8.34 ns and outa-outb to 8.60 ns. Removing all three took it to 7.18 ns, and at ss_1v62_m40 from
+13.20 to 10.77 ns. In the old layout the pair's gate drops ran up beside its drain drops and gp and gn
+lay on neighbouring tracks for 55 um.
+
+Coupling that moves with the decision speeds the comparator up instead. gp beside fbp and gn beside
+fbn act as a speed-up capacitance across rf, and out moves with gn. Removing gp-fbp and gn-fbn from
+the old extraction slowed tt_1v80_27 from 9.08 to 9.68 ns, and removing out-gn and out-gp slowed it to
+10.81 ns. A first attempt that took gp and gn under the NMOS row all the way to the array lowered
+every coupling of the inputs but lost these, and the comparator became slower (10.43 ns at
+tt_1v80_27). gp, gn and out therefore keep their places in the channel east of the pair.
+
+Fix. The input pair and the preamp's PMOS devices have their gate heads on the far side of their
+rows. gp, gn and tail run on three tracks under the input pair, and gp and gn rise into the channel
+in the gap east of the pair's dummy. outa and outb run on two tracks over the PMOS row, with outb on
+the lower one, which picks up less from the vdd straps, because outb drives y's falling edge through
+xm8 and that edge is the slower one at the ss corners. No gate drop lies beside a drain of the pair or of the loads. gp and gn lie
+a free track apart in the channel, each with its own feedback node on its other side. The inverters'
+PMOS drops meet their NMOS drops in straight wires, as the preamp's do, so out, sp, sn, y and yb
+no longer climb to met3. The outline is unchanged. vdd moves up 0.6 um on the west edge, and inp and inn 0.6
+um on the east edge.
+
+Capacitance between net pairs, from the same extractions:
+
+========= =========== ==========
+pair      before (fF) after (fF)
+========= =========== ==========
+outa-gp   1.09        0.29
+outb-gn   1.37        0.34
+gp-gn     5.06        3.06
+outa-outb 3.52        3.38
+gp-fbp    3.45        3.45
+out-gn    0.51        0.52
+========= =========== ==========
+
+Wiring capacitance, from ``python3 -m drawnasync.wiring`` on the extraction of ``signoff extract
+signoff/comparator.toml comparator``:
+
+========= ============ ============
+pair      before (fF)  after (fF)
+========= ============ ============
+outa/outb 12.2 / 11.3  12.2 / 10.5
+mir/out   5.2 / 4.8    5.0 / 4.4
+gp/gn     18.3 / 18.7  16.6 / 17.0
+inp/inn   4.9 / 4.8    4.8 / 4.7
+fbp/fbn   7.4 / 8.1    7.4 / 8.2
+y/yb      8.5 / 9.2    8.5 / 9.3
+========= ============ ============
+
+Delay (``comparator.delay_ns``) of the comparator bench, from ``signoff sim CONFIG comparator --corner
+C`` on the scratch configuration that adds ss_1v62_m40 and ff_1v98_125 to signoff/comparator.toml.
+The schematic column ran with ``--schematic``, the others on the extraction of the layout named.
+
+=========== ============== ================= ================ =================
+corner      schematic (ns) before, extracted after, extracted after / schematic
+=========== ============== ================= ================ =================
+tt_1v80_27  6.79           9.08              8.18             1.20
+ss_1v62_m40 9.10           13.20             12.24            1.35
+ss_1v62_125 8.08           11.30             10.50            1.30
+ff_1v98_m40 5.62           7.18              6.40             1.14
+ff_1v98_125 5.22           7.18              6.16             1.18
+=========== ============== ================= ================ =================
+
+The extracted delay is within 1.2 times the schematic's at both ff corners, 0.03 ns above that
+at tt_1v80_27 (8.18 against 8.15 ns), and well above it at the ss corners. What remains at
+ss_1v62_m40 is mostly on outa and outb. Removing all of their capacitors from the new extraction
+takes the delay there from 12.24 to 10.27 ns, removing those of sp and sn to 11.24 ns and those of
+out to 11.73 ns. outa-outb barely fell (3.52 to 3.38 fF) once the gate drops left the channel, which
+points to the cross-coupled pair's own island and to the crossings over the PMOS row. vdd stubs between the straight wires of outa and outb cut outa-outb
+to 2.6 fF but added more than that on vdd, and left the delay at ss_1v62_m40 at 12.19 ns, so they are not
+drawn. The input pair's outer contacts are drains, so outa and outb each have three straight wires
+across the channel where shared drains would need two.

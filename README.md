@@ -119,16 +119,19 @@ The drawn comparator is slower than its schematic. With the bias and DAC switche
 (signoff/comparator.toml with the two missing corners added, extracted and with `--schematic`), its
 delay at the loop's input slope was 2.1 to 2.3 times the schematic's as first drawn, because the
 preamp's outputs ran along the routing channel. Drawn again with the preamp and output stage in
-columns, it is 1.28 to 1.45 times (doc/failures/comparator_preamp_routing.rst), against an aim of 1.2
-that signoff/pending lists as unmet:
+columns, it was 1.28 to 1.45 times. A third drawing runs gp, gn and tail under the input pair and outa
+and outb over the PMOS row, so that no gate drop lies beside a preamp drain, and keeps gp and gn a free
+track apart. It is 1.14 to 1.35 times the schematic's (doc/failures/comparator_preamp_routing.rst),
+within the aim of 1.2 at both ff corners and short of it at tt and both ss corners, which
+signoff/pending lists as unmet:
 
-| corner | schematic (ns) | first drawing (ns) | drawn now (ns) | ratio |
-|---|---|---|---|---|
-| tt_1v80_27 | 6.79 | 14.82 | 9.08 | 1.34 |
-| ss_1v62_m40 | 9.10 | 19.50 | 13.20 | 1.45 |
-| ss_1v62_125 | 8.08 | 16.82 | 11.30 | 1.40 |
-| ff_1v98_m40 | 5.62 | 12.70 | 7.18 | 1.28 |
-| ff_1v98_125 | 5.22 | 11.31 | 7.18 | 1.38 |
+| corner | schematic (ns) | first drawing (ns) | second drawing (ns) | drawn now (ns) | ratio now |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 6.79 | 14.82 | 9.08 | 8.18 | 1.205 |
+| ss_1v62_m40 | 9.10 | 19.50 | 13.20 | 12.24 | 1.35 |
+| ss_1v62_125 | 8.08 | 16.82 | 11.30 | 10.50 | 1.30 |
+| ff_1v98_m40 | 5.62 | 12.70 | 7.18 | 6.40 | 1.14 |
+| ff_1v98_125 | 5.22 | 11.31 | 7.18 | 6.16 | 1.18 |
 
 The drawn bias cell delivered 10 % less current at first (7.8 against 8.7 uA at tt), because its
 fingered devices do not behave exactly as the single wide devices of the schematic. xr1 was shortened
@@ -177,10 +180,10 @@ doc/rc2_layout.png and doc/adsm_layout.png.
 | cell | script | matched groups and how |
 |---|---|---|
 | `opamp` | layout/opamp.py | input pair xm1/xm2 with cascodes in one common-centroid row d1 [1c 1 2 2c 2c 2 1 1c] d1, PMOS loads xm3a/xm4a as its mirror d2 [4a 3a 3a 4a] d2, CMFB pair ABBA, all with dummies; sense resistor chains in ABBA order between dummy stripes; Miller resistors and MIMs as mirrored pairs |
-| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so outa, outb, mir and out cross the channel as straight wires; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
+| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so mir and out cross the channel as straight wires; gp, gn and tail on tracks under the input pair and outa and outb over the PMOS row, gp and gn a free track apart; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
 | `dac_switch` | layout/dac_switch.py | the two gates into outn are the mirror image of the two into outp about the cell's centre, with y and yb exchanged and crossing at the centre; vrefh and vrefl on 0.8 um met2 |
-| `rc1`, `rc2` | layout/rc1.py, layout/rc2.py | each string from pairs of stripes in five blocks [1p 2p 1n 2n 2n 1n 2p 1p] (3 and 4 in rc2), each block symmetric about its centre, so R1, R2 and both sides share one centroid, with a dummy stripe at each end; R4's three extra units a side at the array's centre as [4p \| 4n 4n \| 4p 4p \| 4n]; MIM units in columns P N X N P (rc1, X a P unit under an N unit) and P N N P (rc2), bottom plates on outp/outn, edged by 2 um capm dummy strips on one vss frame |
-| `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row about 43 um from them, vrefh and vrefl on 2 um met3 over the DAC switches, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
+| `rc1`, `rc2` | layout/rc1.py, layout/rc2.py | each string from pairs of stripes in five blocks [1p 2p 1n 2n 2n 1n 2p 1p] (3 and 4 in rc2), each block symmetric about its centre, so R1, R2 and both sides share one centroid, with a dummy stripe at each end; R4's three extra units a side at the array's centre as [4p \| 4n 4n \| 4p 4p \| 4n]; MIM units in columns P N X N P, in rc1 with X a P unit under an N unit, and in rc2 four rows high with one P unit in the second column and its image about the array's centre in the fourth, bottom plates on outp/outn, edged by 2 um capm dummy strips on one vss frame |
+| `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row, away from them, vrefh and vrefl on 2 um met3 over the DAC switches, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
 | `bias` | layout/bias.py | mirror xm3/xm4 and copies xm5 to xm7 in one interdigitated row of 8/4 fingers with dummies; xm2 as four units of xm1 in a B B A B B row with dummies; xr1 folded into six stripes between dummy stripes; the vcm divider's halves interleaved A B B A A B between dummies; the start-up latch in its own ring, with its two MIMs over its PMOS |
 
 Each cell has a configuration of kind analog of its own (signoff/opamp.toml, including the locked
@@ -198,25 +201,28 @@ bench on the extraction at CORNER.
 The figures below are from the same CI run: area and wiring capacitance from each cell's own
 configuration, and the capacitance of each matched pair of nets summed over every extracted capacitor
 on that net (`python3 -m drawnasync.wiring` on build/signoff/CELL/netlists/CELL.spice, as
-`make extract` prints it).
+`make extract` prints it). The areas of rc2 and adsm are of the present drawn layout, adsm's as
+layout/adsm.py prints it. Their wiring and pair capacitances are still from that run, in which rc2's
+MIM array was four columns wide and the whole was 187.30 um x 491.31 um.
 
 | cell | area (um²) | wiring (fF) | matched pairs, fF each and difference |
 |---|---|---|---|
 | `opamp` | 9487.6 | 622.5 | inp/inn 6.1/6.0 (0.2 %), s1/s2 7.7/8.0 (4.0 %), d1/d2 45.8/45.3 (1.2 %), zp/zn 77.7/77.2 (0.6 %), outp/outn 111.5/111.5 (0.0 %) |
 | `rc1` | 16246.8 | 350.8 | sump/sumn 39.4/41.0 (3.9 %), outp/outn 105.0/100.3 (4.5 %), inp/inn 6.3/8.3, refp/refn 8.2/6.8 |
-| `rc2` | 24602.2 | 484.2 | sump/sumn 42.2/42.4 (0.5 %), outp/outn 174.7/160.4 (8.2 %), inp/inn 3.9/4.9, refp/refn 4.9/4.4 |
+| `rc2` | 25710.7 | 484.2 | sump/sumn 42.2/42.4 (0.5 %), outp/outn 174.7/160.4 (8.2 %), inp/inn 3.9/4.9, refp/refn 4.9/4.4 |
 | `comparator` | 3257.9 | 179.3 | inp/inn 4.9/4.8 (1.8 %), gp/gn 18.3/18.7 (1.9 %), outa/outb 12.2/11.3 (7.7 %), mir/out 5.2/4.8, fbp/fbn 7.4/8.1 (8.4 %), y/yb 8.5/9.2 (7.0 %) |
 | `dac_switch` | 121.5 | 33.6 | outp/outn 5.6/5.6 (0.0 %), y/yb 6.4/6.3 (1.2 %) |
 | `bias` | 3118.6 | 264.9 | none differential; its current outputs ibias_op1, ibias_op2 and ibias_cmp (8.2, 5.4 and 7.7 fF) feed diode loads, where the capacitance does not set the current |
-| `adsm` | 92022.4 | 3392.2 | sum1p/sum1n 69.1/71.5 (3.4 %), sum2p/sum2n 72.0/72.9 (1.2 %), out1p/out1n 279.8/272.2 (2.7 %), out2p/out2n 338.5/323.0 (4.6 %), dac1p/dac1n 105.6/112.0 (5.8 %), dac2p/dac2n 72.8/65.9 (9.5 %), y/yb 34.3/37.9 (9.5 %) |
+| `adsm` | 81603.1 | 3392.2 | sum1p/sum1n 69.1/71.5 (3.4 %), sum2p/sum2n 72.0/72.9 (1.2 %), out1p/out1n 279.8/272.2 (2.7 %), out2p/out2n 338.5/323.0 (4.6 %), dac1p/dac1n 105.6/112.0 (5.8 %), dac2p/dac2n 72.8/65.9 (9.5 %), y/yb 34.3/37.9 (9.5 %) |
 
-The whole modulator is 187.30 um x 491.31 um. Its placed cells take 66 444 um² and its wiring and
-spacing 27.8 %, against a budget of about 75 000 um² with about 15 % for wiring, which signoff/pending
-lists as unmet. rc2's MIM array is four columns wide and leaves a 30 um strip beside it in the column of
-rc1, and the bias and the comparator, side by side in the top row, are wider than that column. Redrawn
-as five columns like rc1, rc2 would save about 5600 um². The comparator's redrawing left outa/outb,
-fbp/fbn and y/yb 7 to 8 % apart, against 2.6 % at most before. The differences of the rc cells' inp/inn
-and refp/refn are a few fF on nets driven from low impedance.
+The whole modulator is 182.77 um x 446.48 um, 81 603 um², as layout/adsm.py prints it for the drawn
+layout. Its placed cells take 67 552 um² and its wiring and spacing 17.2 %, against a budget of about
+75 000 um² with about 15 % for wiring, which signoff/pending lists as unmet. The placed cells alone
+take 90 % of the budget. rc2's MIM array is five columns wide like rc1's, so both fill the column, but
+the bias and the comparator, side by side in the top row, are about 20 um wider than that column and
+set the width of the side channels. The comparator's redrawing left outa/outb, fbp/fbn and y/yb 7 to
+8 % apart, against 2.6 % at most before. The differences of the rc cells' inp/inn and refp/refn are a
+few fF on nets driven from low impedance.
 
 ## Use
 
