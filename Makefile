@@ -83,12 +83,12 @@ build/crossings/%.log: FORCE layout
 STEP_BENCHES := top mismatch sampler
 STEP_CORNERS := tt_1v80_27 ss_1v62_m40
 STEP_RUNS := $(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),$(bench).$(corner)))
-QUARTER_top := 5e-10
+QUARTER_top := 2.5e-10
 QUARTER_sampler := 5e-10
 QUARTER_mismatch := 1e-9
 
 steps: $(STEP_RUNS:%=build/steps/%.coarse.log) $(STEP_RUNS:%=build/steps/%.fine.log)
-	PYTHONPATH=python $(PYTHON) -m drawnasync.steps $(CONFIG) build/steps | tee build/steps/table.md
+	PYTHONPATH=python $(PYTHON) -m drawnasync.steps $(CONFIG) build/steps > build/steps/table.md; status=$$?; cat build/steps/table.md; exit $$status
 
 build/steps/%.coarse.log: FORCE layout
 	@mkdir -p build/steps
@@ -121,10 +121,15 @@ FORCE:
 
 # the whole modulator places the leaf cells' layouts, so its script runs last
 LEAVES := $(filter-out layout/primitives.py layout/adsm.py,$(wildcard layout/*.py))
-LAYOUTS := $(LEAVES) $(wildcard layout/adsm.py)
+LEAF_GDS := $(LEAVES:layout/%.py=build/layout/%.gds)
 
-layout: $(VENV)/ready
-	@for script in $(LAYOUTS); do echo "$(PYTHON) $$script"; $(PYTHON) $$script || exit 1; done
+# a cell is drawn again only when its script or the primitives are newer than its GDS
+layout: $(LEAF_GDS) build/layout/adsm.gds
+
+build/layout/%.gds: layout/%.py layout/primitives.py | $(VENV)/ready
+	$(PYTHON) $<
+
+build/layout/adsm.gds: $(LEAF_GDS)
 
 # drawn cells: the configuration that signs each off, its shortest bench and its matched net pairs
 DRAWN := opamp rc1 rc2 comparator dac_switch bias adsm

@@ -6,6 +6,10 @@ drawnasync top: whole modulator from its supply ramp, then at u = 0, +0.5 and -0
 .include spice/adsm.spice
 .include benches/modulator.spice
 
+* the start-up row has about 1 us of margin at ss_1v62_m40, and its crossing moved 0.17 us from 2 ns
+* to 0.5 ns, more than a tenth of that margin, so this deck takes 1 ns
+.param tmax=1n
+
 * u = 0 for 28.5 us, then 18 us at +0.5 and at -0.5
 * the loop starts by itself from the ramp, and its start-up is read against the settled zero-input
 * cycle of 20.5 to 28.5 us, since no window opens before the 20 us start-up bound.

@@ -244,8 +244,9 @@ neighbours of the same kind.
 .. image:: comparator_layout.png
 
 The comparator's input pair is common centroid between dummies, with the cross-coupled pair and the
-diode loads straight over it, and the output stage straight over its mirror beside them, so the
-preamp's high-impedance outputs cross the routing channel as short straight wires. Rin and the eight Rf
+diode loads straight over it, and the output stage straight over its mirror beside them. The input
+pair's gates gp and gn run on tracks under it and the preamp's outputs outa and outb on tracks over the
+PMOS row, so that no gate drop lies beside a preamp drain, and gp and gn lie a free track apart. Rin and the eight Rf
 units of both sides form one array of 36 equal stripes with a dummy at each end, each side the mirror
 of the other, so the ratio that sets Vh shares its gradients. y and yb leave at opposite edges, away
 from the inputs.

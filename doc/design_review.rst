@@ -300,9 +300,12 @@ covered by the run named.
      - medium
      - The preamp and the output stage are drawn as columns, each PMOS contact over the NMOS contact
        of its net, so outa, outb, mir and out are straight wires across a channel of eight tracks
-       (12.2, 11.3, 5.2 and 4.8 fF). The extracted delay is now 1.28 to 1.45 times the schematic's
-       (9.08 against 6.79 ns at tt_1v80_27). The aim of 1.2 was not reached, because what is left is
-       spread over many nets (doc/failures/comparator_preamp_routing.rst).
+       (12.2, 11.3, 5.2 and 4.8 fF), which gave 1.28 to 1.45 times the schematic's delay. gp, gn
+       and tail then moved under the input pair and outa and outb over the PMOS row, so that no gate
+       drop lies beside a preamp drain. The extracted delay is now 1.14 to 1.35 times the
+       schematic's (8.18 against 6.79 ns at tt_1v80_27). The aim of 1.2 is met at both ff corners
+       and not at tt or ss, where what is left lies mostly on outa and outb
+       (doc/failures/comparator_preamp_routing.rst).
      - ``comparator`` bench at five corners, extracted and ``--schematic``; ``make extract``
    * - 26
      - A running 200 MHz sampler clock set the time step of ``top``: at tt_1v80_27 the deck of

@@ -56,3 +56,12 @@ def test_a_missing_run_or_figure_fails(tmp_path, config):
     (tmp_path / "top.tt_1v80_27.fine.log").write_text("top tt_1v80_27_tmax_5e-10: f0_mhz=0.95\n")
     assert steps.main([str(config), str(tmp_path)]) == 1
     assert steps.main([str(config), str(tmp_path / "empty")]) == 1
+
+
+def test_a_fine_run_is_read_with_its_setting_after_the_corner(tmp_path, config):
+    write(tmp_path, "ss_1v62_m40", "coarse", 0.781, 19.0, 17.82)
+    (tmp_path / "top.ss_1v62_m40.fine.log").write_text(
+        "top ss_1v62_m40 tmax=5e-10: f0_mhz=0.7794, startup_us=19.0, startup_crossing_us=17.81, f_ratio_p05=0.75\n"
+        "row limit_cycle, met: 0.7794 MHz (at least 0.6, at most 1.5) at ss_1v62_m40 tmax=5e-10\n")
+    text, failed = steps.compare(config, tmp_path)
+    assert not failed and "0.7794" in text

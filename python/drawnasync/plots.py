@@ -18,7 +18,7 @@ import numpy
 
 from . import transfer
 from .bode import crossover
-from .post import band
+from .post import STARTUP_BOUND, band
 from .square import MeasurementError, edges, read_table
 
 VDD = 1.8
@@ -76,9 +76,9 @@ def limit_cycle_plot(root, path):
     table = read_table(data, transfer.COLUMNS)
     time, output = table["time"], table["v(y)"]
 
-    # a few whole periods from the first rising edge after the loop has settled
+    # a few whole periods from the start of the window that the sweep reads
     rising, _ = edges(time, output, *band(VDD))
-    rising = rising[rising >= transfer.SETTLE]
+    rising = rising[rising >= STARTUP_BOUND + transfer.SETTLE]
     if len(rising) < SHOWN_PERIODS + 1:
         raise MeasurementError(f"{data}: {len(rising)} rising edges after settling, {SHOWN_PERIODS + 1} needed")
     shown = (time >= rising[0] - 0.1e-6) & (time <= rising[SHOWN_PERIODS] + 0.1e-6)

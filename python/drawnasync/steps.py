@@ -42,7 +42,8 @@ def rows(config):
 
 def figures(log, bench):
     """name -> value of the bench's figure line in a signoff sim log."""
-    pattern = re.compile(rf"^{re.escape(bench)} \S+: (.*)$", re.M)
+    # signoff sim names each --at setting after the corner, as in "top tt_1v80_27 tmax=5e-10: ..."
+    pattern = re.compile(rf"^{re.escape(bench)} \S+(?: \S+=\S+)*: (.*)$", re.M)
     found = pattern.findall(Path(log).read_text(errors="replace"))
     if len(found) != 1:
         raise ValueError(f"{log}: {len(found)} figure lines of {bench}, one expected")
