@@ -6,7 +6,7 @@ drawnasync mismatch: zero-input duty cycle of one mismatch sample
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* D over 8 periods moved by at most 1.5e-4 from 4 ns to 1 ns (make steps), so this deck takes the coarser step
+* D over 8 periods moved by at most 2.6e-4 from 4 ns to 1 ns (make steps), so this deck takes the coarser step
 .param tmax=4n
 
 * u = 0, the input's common mode ramping with the supply

@@ -55,7 +55,7 @@ of those moves goes against the others.
 The benches are ``loop1`` and ``loop2`` (op-amps in their integrators), ``comparator`` (comparator with
 its DAC switches and the sampler's flop as load), ``startup`` (bias) and ``top`` (whole modulator). The
 configuration crossings/drawnasync.toml includes the sign-off configuration and adds these corners, so
-the benches, the extracted op-amp and every row are the same as in sign-off. It is kept outside
+the benches, the extracted cells and whole modulator, and every row are the same as in sign-off. It is kept outside
 signoff/, so CI does not run it. ``make crossings`` runs every crossing (``make -j3 crossings`` runs
 three at a time), leaves one log for each in build/crossings/, and fails if any row is missed there or
 any run does not finish. Rows that the sign-off configuration holds at named corners only (power, the
@@ -66,8 +66,8 @@ Results
 
 Every row was met at every crossing, so no block was mended and nothing was added to signoff/pending.
 The table below was printed by ``python3 crossings/table.py`` from the logs of one ``make -j6 crossings``
-run of commit 1c2a187, with both op-amps taken from the extracted layout and the other blocks as
-schematics.
+run of commit 3919734. ``top`` ran on the extracted whole modulator, with the sampler's flops extracted
+from the kit's layout, and the block benches on the extracted cells.
 
 .. list-table::
    :header-rows: 1
@@ -81,130 +81,130 @@ schematics.
      - ff_rchigh_1v98_m40
      - ff_rchigh_1v98_125
    * - f0 (MHz)
-     - 0.793
-     - 1.216
-     - 1.324
-     - 1.244
-     - 0.789
-     - 0.729
+     - 0.783
+     - 1.201
+     - 1.303
+     - 1.229
+     - 0.784
+     - 0.721
    * - D at u = 0
-     - 0.5001
      - 0.4999
      - 0.4999
      - 0.4999
-     - 0.4999
-     - 0.5002
+     - 0.4998
+     - 0.4998
+     - 0.5000
    * - D at u = +0.5
-     - 0.7498
-     - 0.7492
+     - 0.7497
+     - 0.7494
      - 0.7499
-     - 0.7496
-     - 0.7493
-     - 0.7489
+     - 0.7495
+     - 0.7492
+     - 0.7492
    * - D at u = -0.5
-     - 0.2502
+     - 0.2501
      - 0.2507
-     - 0.2499
-     - 0.2502
+     - 0.2497
+     - 0.2500
      - 0.2507
-     - 0.2512
+     - 0.2510
    * - f/f0 at u = +0.5
+     - 0.749
      - 0.751
-     - 0.752
-     - 0.750
-     - 0.751
-     - 0.751
+     - 0.749
+     - 0.749
+     - 0.748
      - 0.752
    * - power (mW)
-     - 0.423
-     - 0.937
-     - 0.634
-     - 0.965
-     - 0.554
-     - 0.807
+     - 0.385
+     - 0.933
+     - 0.581
+     - 0.928
+     - 0.529
+     - 0.799
    * - op-amp 1 gain (dB)
-     - 74.3
+     - 73.6
      - 64.0
-     - 75.1
-     - 72.1
      - 74.5
+     - 72.0
+     - 74.2
      - 63.6
    * - op-amp 1 UGBW (MHz)
-     - 20.1
-     - 34.6
-     - 34.5
-     - 35.2
-     - 22.0
-     - 21.7
+     - 18.1
+     - 34.0
+     - 31.4
+     - 33.6
+     - 20.8
+     - 21.3
    * - phase margin 1 (deg)
-     - 74.6
-     - 66.2
-     - 69.1
-     - 67.6
-     - 75.9
-     - 74.8
+     - 70.3
+     - 63.4
+     - 64.7
+     - 64.1
+     - 72.3
+     - 72.2
    * - phase margin 2 (deg)
-     - 75.4
-     - 65.7
-     - 69.4
-     - 67.2
-     - 76.4
-     - 74.7
+     - 69.8
+     - 61.0
+     - 63.4
+     - 61.9
+     - 71.4
+     - 70.5
    * - CMFB margin 1 (deg)
-     - 67.4
-     - 61.4
-     - 60.3
-     - 55.6
-     - 69.5
-     - 69.0
-   * - CMFB margin 2 (deg)
-     - 67.3
+     - 67.5
      - 61.1
-     - 60.1
-     - 55.3
-     - 69.5
+     - 60.9
+     - 56.3
+     - 69.2
      - 68.8
+   * - CMFB margin 2 (deg)
+     - 67.2
+     - 60.6
+     - 60.5
+     - 55.7
+     - 69.0
+     - 68.4
    * - tail headroom 1 (mV)
-     - 126
      - 131
-     - 100
-     - 85
-     - 161
-     - 170
+     - 131
+     - 105
+     - 89
+     - 164
+     - 171
    * - half hysteresis (mV)
-     - 50.28
-     - 50.15
-     - 50.33
-     - 50.15
-     - 50.18
-     - 50.10
+     - 50.47
+     - 50.39
+     - 50.69
+     - 50.31
+     - 50.49
+     - 50.36
    * - comparator delay (ns)
-     - 12.4
-     - 7.8
+     - 13.2
+     - 6.9
      - 9.9
-     - 8.8
-     - 10.1
-     - 9.3
+     - 8.4
+     - 9.7
+     - 8.3
    * - DAC switch Ron (kOhm)
-     - 1.40
-     - 0.79
-     - 1.40
-     - 1.08
-     - 0.88
-     - 0.54
+     - 1.38
+     - 0.84
+     - 1.38
+     - 1.22
+     - 0.87
+     - 0.56
    * - bias current (uA)
-     - 6.05
-     - 12.81
-     - 9.20
-     - 13.65
-     - 6.04
-     - 8.58
+     - 5.50
+     - 12.74
+     - 8.41
+     - 13.12
+     - 5.76
+     - 8.49
    * - bias settling (us)
-     - 0.18
+     - 0.24
      - 0.00
-     - 0.07
+     - 0.14
      - 0.00
-     - 0.10
+     - 0.14
      - 0.00
    * - rows
      - every row met
@@ -216,11 +216,13 @@ schematics.
 
 The crossings move the figures that sign-off does not already bound at their worst in these ways:
 
-- The CMFB phase margins are lowest with slow devices and low RC, 55.3 deg at ss_rclow_1v62_125
-  against 61.0 deg at the worst sign-off corner. Which pole moves most there was not traced.
-- The bias current is highest at ss_rclow_1v62_125 as well, 13.65 uA of the 15 uA allowed, because the
+- The CMFB phase margins are lowest with slow devices and low RC, 55.7 deg at ss_rclow_1v62_125
+  against 60.6 deg at the worst sign-off corner. Which pole moves most there was not traced.
+- The bias current is highest at ss_rclow_1v62_125 as well, 13.12 uA of the 15 uA allowed, because the
   beta multiplier's current rises as its resistor falls.
 - The first op-amp's gain is lowest with fast devices, 63.6 dB at ff_rchigh_1v98_125. The binding gain
-  row holds at ss_1v62_125 only, where it reads 71.8 dB.
-- The tail headroom is smallest at ss_rclow_1v62_125, 85 mV, where the bias current is highest.
-- f0 stays within 0.729 to 1.324 MHz, inside the 0.6 to 1.5 MHz of the five sign-off corners.
+  row holds at ss_1v62_125 only.
+- The tail headroom is smallest at ss_rclow_1v62_125, 89 mV, where the bias current is highest.
+- f0 stays within 0.721 to 1.303 MHz, inside the 0.6 to 1.5 MHz of the five sign-off corners.
+- The start-up time is longest at the sign-off corner ss_1v62_m40 (19.0 us against the 20 us bound),
+  and next longest at ff_rchigh_1v98_m40 (18.7 us).

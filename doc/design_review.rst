@@ -312,7 +312,8 @@ covered by the run named.
        bd2582c took 1295 s in CI (362,526 time points), half of CI's 216 minutes of processor time.
      - medium
      - ``top``, ``mismatch``, ``zero_input`` and the transfer sweep hold the clock low with the flop as
-       load, at a 2 ns maximum step (4 ns for ``mismatch``, which reads D alone). The ``sampler`` bench clocks the two flops on transistors for
+       load, at a 2 ns maximum step (1 ns for ``top``, whose start-up row needs it, and 4 ns for
+       ``mismatch``, which reads D alone). The ``sampler`` bench clocks the two flops on transistors for
        6.5 us after the start-up bound, and row ``sampler_duty`` bounds \|D(q2) - D(y)\| at 0.01
        over the same whole periods, at ss_1v62_125 and ff_1v98_m40.
      - ``sampler`` bench; ``make steps``

@@ -90,11 +90,9 @@ doc/datasheet.rst has every row with its min, typical and max.
 | whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.978 MHz | tt_1v80_27 | signoff/adsm.toml |
 
 The model's SNDR at the ff corners, which no row judges, is 59.3 to 59.9 dB, because f0 is higher there.
-`make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on transistors, before the
-comparator, DAC switches and bias were drawn. D stayed within 0.00075 of (1 + u)/2 and f/f0 within
-0.003 of 1 - u^2 (doc/transfer.rst). On the extracted whole only the points u = -0.8 and -0.7 have
-run (D 0.10069 and 0.15055, errors 0.00069 and 0.00055, at a 4 ns maximum step before it became 2 ns).
-The rest of the sweep, the loop-gain plot and the crossings have not been run on the extracted whole.
+`make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on the extracted whole of
+a834533. D stayed within 0.00072 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
+and `make plots` made the transfer, limit-cycle and loop-gain plots from those runs.
 
 The `top`, `mismatch`, `sampler` and `zero_input` benches and the transfer sweep start the modulator as
 the chip starts. vdd, the references and the input common mode ramp from 0 V over 1 us, the transient starts
@@ -109,9 +107,15 @@ cell at each corner, so their figures follow the 5.5 to 13.2 uA that it delivers
 
 Every whole-loop bench holds the sampler's clock low, with the flop as load, because a running 200 MHz
 clock sets the time step of the whole run (1295 s for `top` at tt_1v80_27 in CI with the clock, 362,526
-time points). Their maximum step is 2 ns, and 4 ns for `mismatch`, which reads D alone. At 4 ns the
-extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns, while D over the
-mismatch window moved by at most 1.5e-4 (tt_1v80_27). The `sampler` bench runs the two flops clocked on transistors for 6.5 us
+time points). Their maximum step is 2 ns, 1 ns for `top` and 4 ns for `mismatch`, which reads D
+alone. At 4 ns the extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns,
+while D over the mismatch window moved by at most 2.6e-4 (tt_1v80_27). `top` takes 1 ns because its
+start-up row has only 1 us of margin at ss_1v62_m40, where the interpolated start-up moved 0.17 us
+from 2 ns to 0.5 ns, more than a tenth of that margin. The whole-loop decks solve with KLU on one
+thread (`.options klu`). On the extracted whole of 66c6fdd at tt_1v80_27 it ran the mismatch deck in
+27 s of processor time against 41 s with ngspice's default sparse solver, and moved no figure of `top`
+by more than its step check allows (D at +0.5 by 1.4e-4). The block benches keep the default solver,
+because KLU did not make them faster, and KLU breaks .noise. The `sampler` bench runs the two flops clocked on transistors for 6.5 us
 from the start-up bound, at zero input, and row `sampler_duty` bounds |D(q2) - D(y)| at 0.01 over the
 same whole periods, at ss_1v62_125 and ff_1v98_m40, the slowest and the fastest limit cycle.
 
@@ -138,31 +142,34 @@ fingered devices do not behave exactly as the single wide devices of the schemat
 from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again (8.2 uA at tt).
 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
-and passives (`make crossings`) before the cells were drawn. Every row was met there, as recorded in
-doc/crossings.rst. The crossings were not run again on the extracted whole.
+and passives (`make crossings`) on the extracted cells and whole of 3919734. Every row was met there,
+as recorded in doc/crossings.rst.
 
 Each whole-loop bench's step was checked by `make steps` at tt_1v80_27 and ss_1v62_m40, at its maximum
-step and at a quarter of it, on the extracted whole of 254ca68 (the mismatch bench without mismatch).
-No judged figure moved by more than a tenth of its margin, the start-up compared through its
-interpolated crossing time. The 0.5 ns runs of `top` ran beside CI, and their logs were rebuilt from
-their run folders' run.log and post.log. The sampler bench's own check did not run.
+step and at a quarter of it, on the extracted whole (the mismatch bench without mismatch): `mismatch`
+and `sampler` on a834533, `top` at 1 ns and 0.25 ns on 3919734. No judged figure moved by more than a
+tenth of its margin, the start-up compared through its interpolated crossing time. The same check of
+`top` at 2 ns and 0.5 ns on a834533 moved that crossing by 0.173 us at ss_1v62_m40 against a tenth of
+margin of 0.0997 us, which is why `top` now takes 1 ns.
 
 | bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |
 |---|---|---|---|---|---|---|---|
-| mismatch | ss_1v62_m40 | duty_error | 0.00024195 | 0.000192525 | 4.94e-05 | 0.00148 | within |
-| mismatch | tt_1v80_27 | duty_error | 0.00023292 | 0.000382671 | 0.00015 | 0.00148 | within |
-| top | ss_1v62_m40 | duty_m05 | 0.25005 | 0.250138 | 8.8e-05 | 0.002 | within |
-| top | ss_1v62_m40 | duty_p05 | 0.74965 | 0.749659 | 9e-06 | 0.00197 | within |
-| top | ss_1v62_m40 | duty_zero_error | 2.75e-05 | 0.000166552 | 0.000139 | 0.000297 | within |
-| top | ss_1v62_m40 | f0_mhz | 0.78101 | 0.779363 | 0.00165 | 0.0181 | within |
-| top | ss_1v62_m40 | power_mw | 0.38516 | 0.385164 | 4e-06 | 0.221 | within |
-| top | ss_1v62_m40 | startup_crossing_us | 17.692 | 17.8146 | 0.123 | 0.222 | within |
-| top | tt_1v80_27 | duty_m05 | 0.25045 | 0.250512 | 6.2e-05 | 0.00196 | within |
-| top | tt_1v80_27 | duty_p05 | 0.74944 | 0.749352 | 8.8e-05 | 0.00194 | within |
-| top | tt_1v80_27 | duty_zero_error | 4.58e-06 | 0.000144371 | 0.00014 | 0.0003 | within |
-| top | tt_1v80_27 | f0_mhz | 0.97747 | 0.972545 | 0.00492 | 0.0377 | within |
-| top | tt_1v80_27 | power_mw | 0.66506 | 0.665001 | 5.9e-05 | 0.193 | within |
-| top | tt_1v80_27 | startup_crossing_us | 13.168 | 13.5927 | 0.425 | 0.634 | within |
+| mismatch | ss_1v62_m40 | duty_error | 0.00019443 | 0.00010917 | 8.53e-05 | 0.00148 | within |
+| mismatch | tt_1v80_27 | duty_error | 0.00038211 | 0.00012014 | 0.000262 | 0.00146 | within |
+| sampler | ss_1v62_m40 | duty_difference | 0.00021589 | 0.00025292 | 3.7e-05 | 0.000978 | within |
+| sampler | tt_1v80_27 | duty_difference | 0.00044207 | 0.00035179 | 9.03e-05 | 0.000956 | within |
+| top | ss_1v62_m40 | duty_m05 | 0.25011 | 0.2502 | 9e-05 | 0.00199 | within |
+| top | ss_1v62_m40 | duty_p05 | 0.74972 | 0.74966 | 6e-05 | 0.00197 | within |
+| top | ss_1v62_m40 | duty_zero_error | 0.00013273 | 0.00017716 | 4.44e-05 | 0.000287 | within |
+| top | ss_1v62_m40 | f0_mhz | 0.78348 | 0.7832 | 0.00028 | 0.0183 | within |
+| top | ss_1v62_m40 | power_mw | 0.38515 | 0.38515 | 0 | 0.221 | within |
+| top | ss_1v62_m40 | startup_crossing_us | 17.77 | 17.854 | 0.084 | 0.0978 | within |
+| top | tt_1v80_27 | duty_m05 | 0.2504 | 0.25043 | 3e-05 | 0.00196 | within |
+| top | tt_1v80_27 | duty_p05 | 0.74949 | 0.74937 | 0.00012 | 0.00195 | within |
+| top | tt_1v80_27 | duty_zero_error | 9.9349e-05 | 0.00013949 | 4.01e-05 | 0.00029 | within |
+| top | tt_1v80_27 | f0_mhz | 0.9792 | 0.97745 | 0.00175 | 0.0379 | within |
+| top | tt_1v80_27 | power_mw | 0.6652 | 0.66527 | 7e-05 | 0.193 | within |
+| top | tt_1v80_27 | startup_crossing_us | 13.543 | 13.425 | 0.118 | 0.637 | within |
 
 ## Layout
 
@@ -229,7 +236,7 @@ few fF on nets driven from low impedance.
 | command | what it does |
 |---|---|
 | `make test` | makes build/venv on first use, runs the pytest cases, draws every cell, then `signoff run` on every configuration in signoff/ at once, each into build/logs/ |
-| `make sim CORNER=ss_1v62_m40` | the whole modulator, extracted, in ngspice with the sampler's clock held, printing f0 and the duty cycle at u = 0, +0.5 and -0.5 |
+| `make sim CORNER=ss_1v62_m40` | the whole modulator, extracted, in ngspice with the sampler's clock held, printing f0 and the duty cycle at u = 0, +0.5 and -0.5; on 3919734, with the layout drawn, it took 127 to 157 s of wall time a corner, each corner run alone |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
 | `make model-sndr CORNER=ss_1v62_125` | the `model` bench at one corner (block fits, model f0 against the transistors, SNDR of a -6 dBFS 1 kHz tone through the model, sampler and decimator), then build/model_spectrum_CORNER.png |
@@ -238,7 +245,7 @@ few fF on nets driven from low impedance.
 | `make vectors` | rewrites the decimator bench's vectors in tests/cases/ from the behavioural model |
 | `make layout` | build/layout/CELL.gds and doc/CELL_layout.png from every script under layout/ |
 | `make extract CORNER=ss_1v62_125` | extraction of every drawn cell, the capacitance of its matched pairs, then its shortest bench on the extraction (`loop1`, `rc1`, `rc2`, `comparator`, `comparator`, `startup`, `mismatch`); `make extract-bias` does one cell |
-| `make -j8 steps` | `top`, `mismatch` and `sampler` at tt_1v80_27 and ss_1v62_m40 at their maximum step (2 ns, 4 ns for `mismatch`) and at a quarter of it, and the table of every judged figure's move against a tenth of its margin |
+| `make -j8 steps` | `top`, `mismatch` and `sampler` at tt_1v80_27 and ss_1v62_m40 at their maximum step (1 ns for `top`, 2 ns for `sampler`, 4 ns for `mismatch`) and at a quarter of it, and the table of every judged figure's move against a tenth of its margin |
 | `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
 | `make -j3 transfer` | the whole modulator on transistors at tt_1v80_27 for u = -0.8 to +0.8 in steps of 0.1 (plots/drawnasync.toml) |
 | `make plots` | doc/transfer.png, doc/limit_cycle.png and doc/loop_gain.png from the transfer runs and the extracted op-amp's loop gain |
