@@ -306,8 +306,8 @@ DC to 5 kHz.
 
 .. image:: model_spectrum.png
 
-The output spectrum of the model at ss_1v62_125, from ``make model-sndr CORNER=ss_1v62_125`` on the
-model, fit and decimator of commit 9b5ecfe. It gave 61.25 dB, as the CI run did.
+The output spectrum of the model at ss_1v62_125, from ``make model-sndr CORNER=ss_1v62_125`` on commit
+90403e7, fitted on the extracted cells. It gave 61.09 dB, as the CI run of that commit did.
 
 Noise estimate
 --------------

@@ -328,8 +328,10 @@ covered by the run named.
        model fault to a row at tt_1v80_27 alone, so each reruns one corner. The comparator and start-up
        benches run at the coarsest maximum steps (0.5 ns and 100 ns) that left their figures unmoved
        at tt_1v80_27 and ss_1v62_m40, and the flow places at 35 % utilisation, where its detailed
-       router closes in four passes in place of eighteen. .ci/run prints every bench's processor time.
-     - processor time printed by .ci/run
+       router closes in four passes in place of eighteen. The whole-loop decks solve with KLU on one
+       thread, which ran the mismatch deck on the extracted whole in 27 s of processor time against
+       41 s with the default sparse solver. .ci/run prints every bench's processor time.
+     - processor time printed by .ci/run, 72.7 minutes in the CI run of 90403e7
    * - 28
      - The step check (no figure moves by more than a tenth of its margin when the maximum step is
        divided by four) cannot judge the start-up row, whose figure moves in whole periods of about

@@ -47,49 +47,47 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 ## Results
 
 The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
-(`.ci/run` with an empty HOME on a clean clone of commit 254ca68), in build/signoff/NAME/. Every
-transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
+(`.ci/run` with an empty HOME on a clean clone of commit 90403e7), in build/signoff/NAME/. It ended
+SIGNOFF PASS on all eight configurations in 12 min 44 s of wall time, with signoff's table reading all
+36 judged rows of signoff/drawnasync.toml as met on extractions and no run log holding "Transient op".
+Every transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
-leaf cells in the block benches, and the kit's flop from its own layout. In that run `sampler_duty`
-gave no value at ss_1v62_125, because its 5.5 us window held two whole periods of y and three were
-needed. Commit 9efac4f gave it a 6.5 us window and changed nothing else that any bench simulates, and
-its CI run (clean clone, empty HOME, 2136 s) ended SIGNOFF PASS on all eight configurations, with
-signoff's table reading all 36 judged rows of signoff/drawnasync.toml as met on extractions and no run
-log holding "Transient op". The sampler row below and doc/figures.rst come from that run. The worst value over the corners named is given, with the corner where it occurs.
+leaf cells in the block benches, and the kit's flop from its own layout. doc/figures.rst comes from the
+same run. The worst value over the corners named is given, with the corner where it occurs.
 doc/datasheet.rst has every row with its min, typical and max.
 
 | figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.977 MHz at tt; 0.735 (ss_1v62_125) to 1.301 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7490 (ff_1v98_125) to 0.7497 | all five | `top`, whole extracted |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.979 MHz at tt; 0.736 (ss_1v62_125) to 1.309 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7497 | all five | `top`, whole extracted |
 | duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2501 to 0.2509 (ff_1v98_125) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000064 (ff_1v98_125) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0048 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
-| start-up of the modulator from the supply ramp | at most 20 us | 13.7 us at tt; 10.4 (ff_1v98_125) to 17.8 (ss_1v62_125) us | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00013 (ss_1v62_m40) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0061 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
+| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 11.2 (ff_1v98_125) to 19.0 (ss_1v62_m40) us | all five | `top`, whole extracted |
 | analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, whole extracted |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 71.6 dB (72.1 dB in signoff/opamp.toml) | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 19.6 MHz | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
-| phase margin, differential loops | at least 45 deg | 65.0 (loop 1), 62.8 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, op-amp, rc cell and bias extracted |
+| phase margin, differential loops | at least 45 deg | 65.0 (loop 1), 62.5 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, op-amp, rc cell and bias extracted |
 | phase margin, CMFB loops | at least 45 deg | 61.0 (loop 1), 60.4 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, op-amp, rc cell and bias extracted |
 | bias settling after 1 us and 10 ms supply ramps | at most 10 us | 0.25 us (ss_1v62_m40) | all five | `startup`, bias extracted |
 | bias running current | 5 to 15 uA | 5.50 (ss_1v62_m40) to 13.21 (ff_1v98_125) uA | all five | `startup`, bias extracted |
-| comparator half hysteresis | 45 to 55 mV | 50.32 to 50.48 mV | all five | `comparator`, comparator, DAC switches and bias extracted |
-| comparator delay at 0.5 V/us | 1 to 40 ns | 7.5 to 14.2 ns (ss_1v62_m40) | all five | `comparator`, extracted |
+| comparator half hysteresis | 45 to 55 mV | 50.30 to 50.54 mV | all five | `comparator`, comparator, DAC switches and bias extracted |
+| comparator delay at 0.5 V/us | 1 to 40 ns | 6.5 to 13.2 ns (ss_1v62_m40) | all five | `comparator`, extracted |
 | DAC switch on-resistance | at most 2 kOhm | 1.38 kOhm (ss_1v62_m40) | all five | `comparator`, extracted |
-| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.748 to 0.753 | all five | `top`, whole extracted |
-| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.0019 (ss_1v62_125, 4 periods), 0.00018 (ff_1v98_m40) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted, run of 9efac4f |
-| model f0 against the transistors' | at most 5 % | 1.24 % (ss_1v62_m40), 0.86 % at tt | all five | `model`, fitted at the corner on the extracted cells |
-| model f0 | 0.6 to 1.5 MHz | 0.742 (ss_1v62_125) to 1.314 (ff_1v98_m40) MHz | all five | `model` |
-| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.06 dB (ss_1v62_m40), 62.11 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
+| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.749 to 0.752 | all five | `top`, whole extracted |
+| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.0010 (ff_1v98_m40, 7 periods), 0.00012 (ss_1v62_125, 4 periods) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
+| model f0 against the transistors' | at most 5 % | 1.39 % (ss_1v62_m40), 0.61 % at tt | all five | `model`, fitted at the corner on the extracted cells |
+| model f0 | 0.6 to 1.5 MHz | 0.745 (ss_1v62_125) to 1.321 (ff_1v98_m40) MHz | all five | `model` |
+| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 60.85 dB (ss_1v62_m40), 61.09 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
 | decimator words differing from the model's | 0 | 0 of 40 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | unknown output bits after reset | 0 | 0 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | setup and hold slack, slow corner (ss_100C_1v60, 5 % derate) | at least 0 ns | 0.121 ns, 0.697 ns | flow corners | `flow`, routed |
 | setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 0.733 ns, 0.256 ns | flow corners | `flow`, routed |
 | routed DRC violations | 0 | 0 (2891 cells) | | `flow`, routed |
 | drawn cells' DRC, LVS and own row | 0 errors, match | 0 errors in KLayout and Magic, LVS matched, rows met | tt_1v80_27 (op-amp: ss_1v62_125) | signoff/opamp.toml, rc1.toml, rc2.toml, comparator.toml, dac_switch.toml, bias.toml |
-| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.978 MHz | tt_1v80_27 | signoff/adsm.toml |
+| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.984 MHz | tt_1v80_27 | signoff/adsm.toml |
 
-The model's SNDR at the ff corners, which no row judges, is 59.3 to 59.9 dB, because f0 is higher there.
+The model's SNDR at the ff corners, which no row judges, is 59.2 to 59.4 dB, because f0 is higher there.
 `make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on the extracted whole of
 a834533. D stayed within 0.00072 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
 and `make plots` made the transfer, limit-cycle and loop-gain plots from those runs.
@@ -208,27 +206,25 @@ bench on the extraction at CORNER.
 The figures below are from the same CI run: area and wiring capacitance from each cell's own
 configuration, and the capacitance of each matched pair of nets summed over every extracted capacitor
 on that net (`python3 -m drawnasync.wiring` on build/signoff/CELL/netlists/CELL.spice, as
-`make extract` prints it). The areas of rc2 and adsm are of the present drawn layout, adsm's as
-layout/adsm.py prints it. Their wiring and pair capacitances are still from that run, in which rc2's
-MIM array was four columns wide and the whole was 187.30 um x 491.31 um.
+`make extract` prints it), all on the extractions of that run.
 
 | cell | area (um²) | wiring (fF) | matched pairs, fF each and difference |
 |---|---|---|---|
 | `opamp` | 9487.6 | 622.5 | inp/inn 6.1/6.0 (0.2 %), s1/s2 7.7/8.0 (4.0 %), d1/d2 45.8/45.3 (1.2 %), zp/zn 77.7/77.2 (0.6 %), outp/outn 111.5/111.5 (0.0 %) |
 | `rc1` | 16246.8 | 350.8 | sump/sumn 39.4/41.0 (3.9 %), outp/outn 105.0/100.3 (4.5 %), inp/inn 6.3/8.3, refp/refn 8.2/6.8 |
-| `rc2` | 25710.7 | 484.2 | sump/sumn 42.2/42.4 (0.5 %), outp/outn 174.7/160.4 (8.2 %), inp/inn 3.9/4.9, refp/refn 4.9/4.4 |
-| `comparator` | 3257.9 | 179.3 | inp/inn 4.9/4.8 (1.8 %), gp/gn 18.3/18.7 (1.9 %), outa/outb 12.2/11.3 (7.7 %), mir/out 5.2/4.8, fbp/fbn 7.4/8.1 (8.4 %), y/yb 8.5/9.2 (7.0 %) |
+| `rc2` | 25710.7 | 506.0 | sump/sumn 47.5/49.7 (4.4 %), outp/outn 178.0/171.2 (3.8 %), inp/inn 5.9/7.6, refp/refn 7.5/6.3 |
+| `comparator` | 3257.9 | 178.5 | inp/inn 4.8/4.7 (1.8 %), gp/gn 16.6/17.0 (2.1 %), outa/outb 12.2/10.5 (13.5 %), mir/out 5.0/4.4 (11.8 %), fbp/fbn 7.4/8.2 (9.7 %), y/yb 8.5/9.3 (8.0 %) |
 | `dac_switch` | 121.5 | 33.6 | outp/outn 5.6/5.6 (0.0 %), y/yb 6.4/6.3 (1.2 %) |
 | `bias` | 3118.6 | 264.9 | none differential; its current outputs ibias_op1, ibias_op2 and ibias_cmp (8.2, 5.4 and 7.7 fF) feed diode loads, where the capacitance does not set the current |
-| `adsm` | 81603.1 | 3392.2 | sum1p/sum1n 69.1/71.5 (3.4 %), sum2p/sum2n 72.0/72.9 (1.2 %), out1p/out1n 279.8/272.2 (2.7 %), out2p/out2n 338.5/323.0 (4.6 %), dac1p/dac1n 105.6/112.0 (5.8 %), dac2p/dac2n 72.8/65.9 (9.5 %), y/yb 34.3/37.9 (9.5 %) |
+| `adsm` | 81603.1 | 3371.6 | sum1p/sum1n 68.8/71.3 (3.4 %), sum2p/sum2n 77.1/80.0 (3.6 %), out1p/out1n 277.8/269.6 (2.9 %), out2p/out2n 348.2/332.4 (4.5 %), dac1p/dac1n 102.7/106.7 (3.8 %), dac2p/dac2n 65.3/59.6 (8.7 %), y/yb 34.0/37.1 (8.4 %) |
 
 The whole modulator is 182.77 um x 446.48 um, 81 603 um², as layout/adsm.py prints it for the drawn
 layout. Its placed cells take 67 552 um² and its wiring and spacing 17.2 %, against a budget of about
 75 000 um² with about 15 % for wiring, which signoff/pending lists as unmet. The placed cells alone
 take 90 % of the budget. rc2's MIM array is five columns wide like rc1's, so both fill the column, but
 the bias and the comparator, side by side in the top row, are about 20 um wider than that column and
-set the width of the side channels. The comparator's redrawing left outa/outb, fbp/fbn and y/yb 7 to
-8 % apart, against 2.6 % at most before. The differences of the rc cells' inp/inn and refp/refn are a
+set the width of the side channels. The comparator's redrawings left outa/outb 13.5 % apart and
+mir/out, fbp/fbn and y/yb 8 to 12 %, against 2.6 % at most in the first drawing. The differences of the rc cells' inp/inn and refp/refn are a
 few fF on nets driven from low impedance.
 
 ## Use
@@ -295,103 +291,101 @@ CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs n
 netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
 sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
 
-CI on a clean clone of commit 254ca68 with an empty HOME took 2242 s on an 8-core machine, all eight
-configurations running at once. signoff/drawnasync.toml took 2174 s, and every other configuration
-between 19 and 224 s. The wall time of every bench, from the files that each run left
+CI on a clean clone of commit 90403e7 with an empty HOME took 764 s on an 8-core machine, all eight
+configurations running at once. signoff/drawnasync.toml took 720 s, and every other configuration
+between 10 and 92 s. The wall time of every bench, from the files that each run left
 (`python3 -m drawnasync.walltime`, which .ci/run prints at its end):
 
 | configuration | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|---|
-| adsm | fault adsm_dac_crossed | 1 | 9 | 9 |
-| adsm | mismatch | 1 | 194 | 194 |
-| bias | fault dead_startup | 1 | 54 | 54 |
-| bias | fault latch_source | 1 | 3 | 3 |
-| bias | startup | 1 | 62 | 62 |
-| comparator | comparator | 1 | 89 | 89 |
-| comparator | fault comparator_level | 1 | 103 | 103 |
-| comparator | fault comparator_rf_bridge | 1 | 3 | 3 |
-| dac_switch | comparator | 1 | 100 | 100 |
-| dac_switch | fault dac_gate_swap | 1 | 3 | 3 |
-| drawnasync | comparator | 5 | 91 | 424 |
-| drawnasync | decimator | 1 | 20 | 20 |
-| drawnasync | fault cmfb_polarity | 1 | 19 | 19 |
-| drawnasync | fault comparator_level_model | 1 | 322 | 322 |
-| drawnasync | fault decimator_carry | 1 | 20 | 20 |
-| drawnasync | flow | 1 | 480 | 480 |
-| drawnasync | loop1 | 5 | 8 | 31 |
-| drawnasync | loop2 | 5 | 9 | 33 |
-| drawnasync | mismatch | 60 | 150 | 5820 |
-| drawnasync | model | 5 | 301 | 1264 |
-| drawnasync | sampler | 2 | 755 | 1212 |
-| drawnasync | startup | 5 | 29 | 135 |
-| drawnasync | top | 5 | 571 | 2345 |
-| opamp | fault miller_via | 1 | 3 | 3 |
-| opamp | loop1 | 1 | 31 | 31 |
-| rc1 | fault missing_unit | 1 | 4 | 4 |
-| rc1 | rc1 | 1 | 14 | 14 |
-| rc2 | rc2 | 1 | 16 | 16 |
+| adsm | fault adsm_dac_crossed | 1 | 5 | 5 |
+| adsm | mismatch | 1 | 55 | 55 |
+| bias | fault dead_startup | 1 | 28 | 28 |
+| bias | fault latch_source | 1 | 2 | 2 |
+| bias | startup | 1 | 31 | 31 |
+| comparator | comparator | 1 | 46 | 46 |
+| comparator | fault comparator_level | 1 | 37 | 37 |
+| comparator | fault comparator_rf_bridge | 1 | 2 | 2 |
+| dac_switch | comparator | 1 | 52 | 52 |
+| dac_switch | fault dac_gate_swap | 1 | 2 | 2 |
+| drawnasync | comparator | 5 | 48 | 212 |
+| drawnasync | decimator | 1 | 8 | 8 |
+| drawnasync | fault cmfb_polarity | 1 | 8 | 8 |
+| drawnasync | fault comparator_level_model | 1 | 98 | 98 |
+| drawnasync | fault decimator_carry | 1 | 9 | 9 |
+| drawnasync | flow | 1 | 257 | 257 |
+| drawnasync | loop1 | 5 | 3 | 14 |
+| drawnasync | loop2 | 5 | 3 | 14 |
+| drawnasync | mismatch | 60 | 49 | 1554 |
+| drawnasync | model | 5 | 115 | 513 |
+| drawnasync | sampler | 2 | 279 | 446 |
+| drawnasync | startup | 5 | 17 | 81 |
+| drawnasync | top | 5 | 199 | 919 |
+| opamp | fault miller_via | 1 | 2 | 2 |
+| opamp | loop1 | 1 | 15 | 15 |
+| rc1 | fault missing_unit | 1 | 2 | 2 |
+| rc1 | rc1 | 1 | 9 | 9 |
+| rc2 | rc2 | 1 | 8 | 8 |
 
-The CI run of 9efac4f took 193.6 minutes of processor time (191 min 55 s user, 1 min 42 s system), of
-which `mismatch` took 5047 s, `top` 1570 s, `sampler` 1239 s, `model` 1174 s and `flow` 999 s, with the
-0.5 ns step runs below beside it at low priority. The processor time (user and system) of the run of
-254ca68 was 206 minutes (`times` at the end of .ci/run:
-204 min 12 s user and 1 min 51 s system), against a budget of 150 minutes that signoff/pending lists as
-unmet. Four runs of `make steps` and the transfer sweep ran beside CI at low priority during that run,
-which makes every figure below somewhat high. .ci/run samples the user and system time of every process
-that works in a folder under build/signoff (`python3 -m drawnasync.cputime`), which gives each bench's
-share:
+The run took 72.7 minutes of processor time (`times` at the end of .ci/run: 71 min 29 s user and
+1 min 12 s system), within the budget of 150 minutes and the aim of 100. One layout script and its
+extractions and benches ran beside it at the lowest priority (`nice -n 19`), which can only have raised
+the figures below. The CI run of 9efac4f had taken 193.6 minutes, with `make steps` running beside it
+at low priority. A mismatch sample took 84 s there and 24 s here. KLU accounts for about a third of
+that (27 against 41 s alone on one extraction), and the rest was not traced, though the runs beside
+that CI are the likely cause. .ci/run
+samples the user and system time of every process that works in a folder under build/signoff
+(`python3 -m drawnasync.cputime`), which gives each bench's share:
 
 | configuration | bench or check | processor time (s) |
 |---|---|---|
-| adsm | mismatch | 111 |
-| adsm | drc | 20 |
-| adsm | cells | 4 |
-| adsm | fault adsm_dac_crossed | 4 |
-| bias | fault dead_startup | 35 |
-| bias | startup | 27 |
-| bias | drc | 10 |
-| bias | cells | 1 |
-| bias | fault latch_source | 1 |
-| comparator | fault comparator_level | 79 |
-| comparator | comparator | 49 |
-| comparator | drc | 10 |
-| comparator | fault comparator_rf_bridge | 1 |
-| comparator | cells | 1 |
-| dac_switch | comparator | 56 |
-| dac_switch | drc | 8 |
-| dac_switch | cells | 1 |
+| adsm | mismatch | 31 |
+| adsm | drc | 10 |
+| adsm | cells | 2 |
+| adsm | fault adsm_dac_crossed | 2 |
+| bias | fault dead_startup | 18 |
+| bias | startup | 17 |
+| bias | drc | 5 |
+| bias | cells | 0 |
+| bias | fault latch_source | 0 |
+| comparator | fault comparator_level | 28 |
+| comparator | comparator | 24 |
+| comparator | drc | 5 |
+| comparator | cells | 0 |
+| comparator | fault comparator_rf_bridge | 0 |
+| dac_switch | comparator | 27 |
+| dac_switch | drc | 4 |
 | dac_switch | fault dac_gate_swap | 0 |
-| drawnasync | mismatch | 5491 |
-| drawnasync | top | 1992 |
-| drawnasync | sampler | 1139 |
-| drawnasync | model | 1101 |
-| drawnasync | flow | 915 |
-| drawnasync | comparator | 363 |
-| drawnasync | fault comparator_level_model | 309 |
-| drawnasync | startup | 131 |
-| drawnasync | loop2 | 31 |
-| drawnasync | loop1 | 29 |
-| drawnasync | fault cmfb_polarity | 26 |
-| drawnasync | decimator | 19 |
-| drawnasync | fault decimator_carry | 18 |
-| drawnasync | cells | 8 |
-| opamp | drc | 13 |
-| opamp | loop1 | 6 |
-| opamp | cells | 1 |
-| opamp | fault miller_via | 1 |
-| rc1 | drc | 8 |
-| rc1 | cells | 1 |
-| rc1 | fault missing_unit | 1 |
+| dac_switch | cells | 0 |
+| drawnasync | mismatch | 1445 |
+| drawnasync | top | 775 |
+| drawnasync | flow | 510 |
+| drawnasync | model | 435 |
+| drawnasync | sampler | 412 |
+| drawnasync | comparator | 190 |
+| drawnasync | fault comparator_level_model | 91 |
+| drawnasync | startup | 80 |
+| drawnasync | loop2 | 13 |
+| drawnasync | loop1 | 12 |
+| drawnasync | fault cmfb_polarity | 10 |
+| drawnasync | decimator | 7 |
+| drawnasync | fault decimator_carry | 7 |
+| drawnasync | cells | 3 |
+| opamp | drc | 6 |
+| opamp | loop1 | 2 |
+| opamp | fault miller_via | 0 |
+| opamp | cells | 0 |
+| rc1 | drc | 5 |
+| rc1 | cells | 0 |
+| rc1 | fault missing_unit | 0 |
 | rc1 | rc1 | 0 |
-| rc2 | drc | 10 |
-| rc2 | cells | 1 |
+| rc2 | drc | 5 |
+| rc2 | cells | 0 |
 | rc2 | rc2 | 0 |
-| all | | 12032 |
+| all | | 4186 |
 
-`mismatch` takes 46 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
-4 ns maximum step. `top` at its 2 ns step and the clocked `sampler` window follow. The step that the
-extracted whole needs is finer than the leaves needed (see above), and this is what the earlier
-estimate of about 150 minutes left out.
+`mismatch` takes 35 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
+4 ns maximum step. `top` at its 1 ns step, the flow, the model and the clocked `sampler` window follow.
 
 ## Documents
 
