@@ -1,4 +1,4 @@
-from primitives import GAP, RING, Canvas, nm
+from primitives import GAP, LAYERS, RING, SD, Canvas, nm
 
 # transistors: model, finger width and length (um), drain, gate, source
 MOS = {
@@ -51,8 +51,8 @@ ARRAY = ["dummy"] + [name for name, _, _ in UNITS] + ["dummy"]
 LINKS = [["fp4"], ["fn4"], ["fp5", "fp7", "fn7", "fn5"], ["fn2", "fp2"]]
 
 # placement and matching
-# Input pair: outa [1 2 2 1] outa and outb [2 1 1 2] outb, common centroid between lvt dummies,
-# which gives outa and outb three drain contacts each.
+# Input pair: tail [1 1 2 2] tail and tail [2 2 1 1] tail, common centroid between lvt dummies,
+# so that outa and outb have two shared drain contacts each.
 # Cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4]: interdigitated, each symmetric about its
 # centre, between dummies right over the input pair.
 # Output stage: [7 8 8 7] above and mir [9 10 10 9] mir below, beside the loads and the pair, with
@@ -63,14 +63,14 @@ LINKS = [["fp4"], ["fn4"], ["fp5", "fp7", "fn7", "fn5"], ["fn2", "fp2"]]
 # Dummies are diffusions of their own with every terminal on the supply, so LVS drops them.
 # The 0.15 um devices have their gate contact beside the diffusion, which keeps the drops apart.
 ASIDE = {"xsph", "xspl", "xsnl", "xsnh", "xi1n", "xi2n", "xi3n", "xi4n", "xi1p", "xi2p", "xi3p", "xi4p"}
-PAIR_A = ["xm1", "xm2", "xm2", "xm1"]
-PAIR_B = ["xm2", "xm1", "xm1", "xm2"]
+PAIR_A = ["xm1", "xm1", "xm2", "xm2"]
+PAIR_B = ["xm2", "xm2", "xm1", "xm1"]
 NMOS_ROW = [
     ("ibias", ["xmb", "xmc"]),
     ("vss", ["xmt", "xmt", "xmnb", "xmnb", "xmt", "xmt"]),
-    ("vss", ["dummy_n"]), ("outa", PAIR_A), ("outb", PAIR_B), ("vss", ["dummy_n"]),
+    ("vss", ["dummy_n"]), ("tail", PAIR_A), ("tail", PAIR_B), ("vss", ["dummy_n"]),
     ("mir", ["xm9", "xm10", "xm10", "xm9"]),
-    ("sp", ["xi1n"]), ("sn", ["xi2n"]), ("yb", ["xi4n"]), ("y", ["xi3n"]),
+    ("sp", ["xi1n"]), ("sn", ["xi2n"]), ("y", ["xi3n"]), ("yb", ["xi4n"]),
     ("vrefl", ["xsph"]), ("fbp", ["xspl"]), ("vss", ["xsnl"]), ("fbn", ["xsnh"]),
 ]
 PMOS_ROW = [
@@ -78,27 +78,39 @@ PMOS_ROW = [
     ("vdd", ["dummy_p"]), ("outa", ["xm5", "xm6", "xm6", "xm5"]), ("outb", ["xm4", "xm3", "xm3", "xm4"]),
     ("vdd", ["dummy_p"]),
     ("mir", ["xm7", "xm8", "xm8", "xm7"]),
-    ("sp", ["xi1p"]), ("sn", ["xi2p"]), ("yb", ["xi4p"]), ("y", ["xi3p"]),
+    ("sp", ["xi1p"]), ("sn", ["xi2p"]), ("y", ["xi3p"]), ("yb", ["xi4p"]),
 ]
 
 # Each PMOS contact of the preamp and of the inverters lies over an NMOS contact of its own net,
 # and the two drops meet in one straight met1 wire across the channel. The input pair and the
 # preamp's PMOS devices have their gate heads on the far side of their rows, so gp, gn and tail run
 # under the NMOS row and outa and outb over the PMOS row, and no gate drop lies beside a preamp drain.
+# The preamp's PMOS sources meet a met2 bar below the row, which reaches the rail through the
+# dummies, because vdd straps beside the drops of outa and outb above the row loaded them most.
+# The cross-coupled pair shares its back edge with the loads, which keeps its drops short.
+BAR = {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8"}
 CORE = {"xm3", "xm4", "xm5", "xm6", "xm7", "xm8", "dummy_p", "xi1p", "xi2p", "xi3p", "xi4p"}
 FAR = {"gp", "gn", "outa", "outb"}
 
 # routing channel: one met2 track for each group of nets, from the bottom up
-# Nets whose spans do not meet share a track. gp and gn lie a free track apart, because coupling
-# between them slows the comparator, and each sees its own feedback node on its other side.
+# Nets whose spans do not meet share a track. gp and gn lie three tracks apart, because coupling
+# between them slows the comparator, and each has its own feedback node on the track below.
+# sp and sn are kept apart for the same reason, sp beside gp, which it follows.
 TRACKS = [
-    ["ibias", "mir", "fbp"], ["pb", "gp"], ["nb"], ["gn"], ["out", "fbn"], ["sp", "vrefl"], ["sn"],
-    ["y", "inp"], ["yb", "inn"],
+    ["ibias", "mir", "sp", "fbp"], ["pb", "gp"], ["nb"], ["vrefl"], ["out", "fbn"], ["gn"], ["sn"],
+    ["yb", "inp"], ["y", "inn"],
 ]
 
+# The input pair lies one contact pitch west of its loads, so that its drains lie under theirs.
+# The east contact of each PMOS island then has no partner and rises straight to its track. The
+# gap east of the pair's dummy, where gp and gn rise, takes the pitch back.
+PITCH = nm(MOS["xm1"][2]) + SD
+PAIR = NMOS_ROW.index(("tail", PAIR_A))
+SHIFT = {PAIR: -PITCH, PAIR + 3: PITCH}
+
 # tracks under the NMOS row and over the PMOS row, from the bottom up
-# outb takes the lower track, which picks up less from the vdd straps, because it drives y's
-# falling edge through xm8, the slower edge at the ss corners.
+# outb takes the lower track, because it drives y's falling edge through xm8, the slower edge at
+# the ss corners.
 UNDER = [["gn"], ["tail"], ["gp"]]
 OVER = [["outb"], ["outa"]]
 
@@ -123,11 +135,15 @@ def levels(tracks, base):
     return {net: base + k * TRACK_PITCH for k, group in enumerate(tracks) for net in group}
 
 
-def place(row, x, edge, facing, supply, rail, style, core_style=None):
-    for start, fingers in row:
+def place(row, x, edge, facing, supply, rail, style, core_style=None, shift={}, bar=None):
+    for k, (start, fingers) in enumerate(row):
+        x += shift.get(k, 0)
         kind = core_style if fingers[0] in CORE and core_style else style
         if fingers[0] in ASIDE:
             x = cell.short_finger(x, edge, facing, start, fingers[0], supply, rail, kind) + GAP
+        elif fingers[0] in BAR and bar:
+            inset = nm(MOS["xm3"][1]) - nm(MOS[fingers[0]][1])
+            x = cell.island(x, edge - facing * inset, facing, start, fingers, supply, bar, kind, FAR) + GAP
         else:
             x = cell.island(x, edge, facing, start, fingers, supply, rail, kind, FAR) + GAP
 
@@ -137,7 +153,7 @@ nmos_left, nmos_right = 2000, 2000 + cell.row_length(NMOS_ROW)
 nmos_bottom = -2000 - max(nm(MOS[fingers[0]][1]) for _, fingers in NMOS_ROW)
 floor = nmos_bottom - 1500
 vss_rail = cell.ring(1000, floor, nmos_right + 3400, -1000, "psdm", -1)
-place(NMOS_ROW, nmos_left, -2000, 1, "vss", vss_rail, "met1")
+place(NMOS_ROW, nmos_left, -2000, 1, "vss", vss_rail, "met1", shift=SHIFT)
 cell.box("nsdm", nmos_left - 125, -2000 + 125, nmos_right + 125, nmos_bottom - 125)
 
 # channel
@@ -153,8 +169,21 @@ stack_y = pmos_edge - 900
 ring_bottom = pmos_edge - 740
 vdd_rail = cell.ring(pmos_left - 1000, ring_bottom, pmos_right + 1000, pmos_top + 1500, "nsdm", 1)
 cell.box("nwell", pmos_left - 1000 - RING - 200, ring_bottom - RING - 200, pmos_right + 1000 + RING + 200, pmos_top + 1500 + RING + 200)
-place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack", "met1")
+bar_y = pmos_edge - 370
+place(PMOS_ROW, pmos_left, pmos_edge, -1, "vdd", vdd_rail, "stack", "met1", bar=bar_y)
 cell.box("psdm", pmos_left - 125, pmos_edge - 125, pmos_right + 125, pmos_top + 125)
+
+# vdd bar, on the sources' straps and down from the dummies' straps to the rail
+bar_end = pmos_left + cell.row_length(PMOS_ROW[:6])
+boxes = [shape.box for shape in cell.top.shapes(cell.layout.layer(*LAYERS["met1"])).each() if shape.box.width() == 260]
+sources = {box.center().x for box in boxes if box.bottom == bar_y}
+dummies = {box.center().x for box in boxes if box.top == vdd_rail and box.bottom < pmos_edge + 1200
+           and dummy < box.center().x < bar_end}
+for x in dummies:
+    cell.box("met1", x - 130, bar_y, x + 130, pmos_edge + 500)
+for x in sources | dummies:
+    cell.via("via1", x, bar_y, ["met1"])
+cell.box("met2", min(sources | dummies) - 300, bar_y - 150, max(sources | dummies) + 300, bar_y + 150)
 
 # hysteresis array in a p-tap ring of its own, as tall as the cell
 array_left = max(nmos_right + 2400, pmos_right) + 1000 + 2 * RING + 1000 + 2000
@@ -171,15 +200,16 @@ route(LINKS, array_top + 2200, TRACK_PITCH)
 pair_back = -2000 - nm(MOS["xm1"][1])
 under_base = pair_back - 1100 - (len(UNDER) - 1) * TRACK_PITCH
 under, above = levels(UNDER, under_base), levels(TRACKS, BASE)
-gap = nmos_left + cell.row_length(NMOS_ROW[:6]) + GAP // 2
-for net, x in (("gn", gap - 250), ("gp", gap + 250)):
+gap = nmos_left + cell.row_length(NMOS_ROW[:6]) - PITCH + (GAP + PITCH) // 2
+rises = (("gn", gap - 250 - PITCH // 2), ("gp", gap + 250 + PITCH // 2))
+for net, x in rises:
     cell.drops.append((net, x, above[net], "met1"))
 route(UNDER, under_base, TRACK_PITCH, until=gap + GAP)
-for net, x in (("gn", gap - 250), ("gp", gap + 250)):
+for net, x in rises:
     cell.drops.append((net, x, under[net], "met1"))
 
 # preamp outputs over the PMOS row
-route(OVER, pmos_edge + nm(MOS["xm3"][1]) + 1100, 2 * TRACK_PITCH)
+route(OVER, pmos_edge + nm(MOS["xm3"][1]) + 800, 2 * TRACK_PITCH)
 
 # drops onto the tracks
 # inp and inn run from the same stripe to the east edge, ibias to the west edge, and y, yb and

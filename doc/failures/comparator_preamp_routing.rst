@@ -161,3 +161,81 @@ points to the cross-coupled pair's own island and to the crossings over the PMOS
 to 2.6 fF but added more than that on vdd, and left the delay at ss_1v62_m40 at 12.19 ns, so they are not
 drawn. The input pair's outer contacts are drains, so outa and outb each have three straight wires
 across the channel where shared drains would need two.
+
+Shared drains and a vdd bar
+---------------------------
+
+The input pair is drawn as tail [1 1 2 2] tail and tail [2 2 1 1] tail, still a common centroid,
+and lies one contact pitch west of the loads. Its drains are shared, so outa and outb have two
+straight wires each across the channel in place of three, and the east contact of each PMOS island
+rises straight to its track over the row. The drain junction of outa falls from 3.74 to 3.06 um2
+and that of outb from 3.91 to 3.23 um2 (schematic 4.35 um2). The gap east of the pair's dummy is
+one pitch wider, and gp and gn rise 1.34 um apart in place of 0.5 um.
+
+Removing pieces of the layout before extracting it again showed that the vdd straps of the preamp's
+PMOS sources, which ran beside every drop of outa and outb up to the rail, carried most of the vdd
+capacitance of outa and outb. The sources of xm3 to xm8 therefore meet a met2 bar just below the
+PMOS row, and the bar reaches the rail through the straps of the two dummies. The cross-coupled
+pair is drawn with its back edge level with the loads, and the tracks over the PMOS row lie 0.3 um
+closer to it, which shortens the drops of outa and outb.
+
+In the channel gn moved up two tracks, so that the tracks of vrefl and of out and fbn lie between
+it and gp, and each of gp and gn still has its own feedback node on the track below it. sp moved to
+the bottom track beside gp, which it follows, away from sn. The inverters are placed in the order
+xi1, xi2, xi3, xi4, so the sp gate of xi2 lies beside the drain of y, not of yb. The outline and
+every port are unchanged.
+
+Capacitance between net pairs, from ``signoff extract signoff/comparator.toml comparator``:
+
+========= =========== ==========
+pair      before (fF) after (fF)
+========= =========== ==========
+outa-outb 3.38        2.59
+outa-vdd  5.94        4.17
+outb-vdd  4.53        3.85
+gp-gn     3.06        0.91
+sp-sn     0.83        0.55
+sp-yb     0.81        0.47
+sp-gp     0.19        0.82
+========= =========== ==========
+
+Wiring capacitance, from ``python3 -m drawnasync.wiring`` on the same extractions:
+
+========= ============ ============
+pair      before (fF)  after (fF)
+========= ============ ============
+outa/outb 12.2 / 10.5  9.2 / 8.3
+mir/out   5.0 / 4.4    5.0 / 4.4
+gp/gn     16.6 / 17.0  16.4 / 15.8
+inp/inn   4.8 / 4.7    4.8 / 4.7
+fbp/fbn   7.4 / 8.2    7.4 / 8.1
+y/yb      8.5 / 9.3    8.6 / 8.8
+========= ============ ============
+
+Delay (``comparator.delay_ns``) of the comparator bench, from ``signoff sim CONFIG comparator --corner
+C`` on the scratch configuration that adds ss_1v62_m40 and ff_1v98_125 to signoff/comparator.toml.
+The schematic column ran with ``--schematic``, the others on the extraction of the layout named.
+
+=========== ============== ================= ================ =================
+corner      schematic (ns) before, extracted after, extracted after / schematic
+=========== ============== ================= ================ =================
+tt_1v80_27  6.79           8.18              8.00             1.18
+ss_1v62_m40 9.10           12.24             11.09            1.22
+ss_1v62_125 8.08           10.50             9.83             1.22
+ff_1v98_m40 5.62           6.40              5.62             1.00
+ff_1v98_125 5.22           6.16              4.95             0.95
+=========== ============== ================= ================ =================
+
+The extracted delay is within 1.2 times the schematic's at tt_1v80_27 and at both ff corners, and
+still 1.22 times it at both ss corners (11.09 against 10.92 ns at ss_1v62_m40, 9.83 against 9.70
+ns at ss_1v62_125), so the aim is not met there.
+
+Note that at the ss corners the figure moves by up to 0.6 ns between layouts that differ little.
+The delay is taken from the static threshold found on the slow ramp, and the fast ramp moves by
+only 0.57 mV/ns, so a threshold that shifts by 0.4 mV moves the delay by 0.7 ns. Drawing the track
+of outb 0.4 um beyond the loads' back edge cut outa-outb to 2.07 fF, yet it moved vthdn at
+ss_1v62_m40 from -50.78 to -50.37 mV and delay_down_ns there from 11.09 to 11.70 ns, while the
+time at which y fell hardly changed, so that version is not drawn. The bench's 0.5 ns step adds to
+this. A scratch configuration that sets cmax to 0.1 ns gave the extraction of the shared-drain pair
+alone 11.51 and 11.83 ns for the two edges at ss_1v62_m40, against 10.33 and 11.76 ns at the
+bench's step, while the schematic moved only from 8.52 and 9.10 to 8.66 and 9.10 ns.
