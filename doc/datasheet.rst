@@ -175,7 +175,7 @@ absolute spread of R4 C2 and tau.
 .. image:: transfer.png
 
 The sweep above is the run of ``make transfer`` at tt_1v80_27 on the extracted whole modulator
-(doc/transfer.rst has its table and run). D stays within 0.00072 of (1 + u)/2 and f/f0 within 0.002 of
+(doc/transfer.rst has its table and run). D stays within 0.00068 of (1 + u)/2 and f/f0 within 0.002 of
 1 - u^2 from u = -0.8 to +0.8.
 
 Start-up
@@ -220,7 +220,7 @@ Op-amp
 The differential loop gain of the first op-amp in its integrator at tt_1v80_27, from its extracted
 layout, by Middlebrook's double injection at the op-amp's inputs. The loop gain includes the
 integrator's feedback network and the input resistors of the second integrator as load. The plot was
-made by ``make plots`` on commit a834533, and the loop crosses 0 dB at 26.5 MHz with a phase margin of
+made by ``make plots`` on commit 48cd0e8, and the loop crosses 0 dB at 26.5 MHz with a phase margin of
 67.0 deg.
 
 Layout
@@ -241,10 +241,11 @@ neighbours of the same kind.
 
 .. image:: comparator_layout.png
 
-The comparator's input pair is common centroid between dummies, with the cross-coupled pair and the
-diode loads straight over it, and the output stage straight over its mirror beside them. The input
-pair's gates gp and gn run on tracks under it and the preamp's outputs outa and outb on tracks over the
-PMOS row, so that no gate drop lies beside a preamp drain, and gp and gn lie a free track apart. Rin and the eight Rf
+The comparator's input pair is common centroid between dummies, with shared drains, the cross-coupled
+pair and the diode loads straight over it, and the output stage straight over its mirror beside them.
+The input pair's gates gp and gn run on tracks under it and the preamp's outputs outa and outb on
+tracks over the PMOS row, so that no gate drop lies beside a preamp drain, and the preamp's PMOS
+sources meet a met2 bar under that row in place of straps beside the outputs. Rin and the eight Rf
 units of both sides form one array of 36 equal stripes with a dummy at each end, each side the mirror
 of the other, so the ratio that sets Vh shares its gradients. y and yb leave at opposite edges, away
 from the inputs.

@@ -302,9 +302,10 @@ covered by the run named.
        of its net, so outa, outb, mir and out are straight wires across a channel of eight tracks
        (12.2, 11.3, 5.2 and 4.8 fF), which gave 1.28 to 1.45 times the schematic's delay. gp, gn
        and tail then moved under the input pair and outa and outb over the PMOS row, so that no gate
-       drop lies beside a preamp drain. The extracted delay is now 1.14 to 1.35 times the
-       schematic's (8.18 against 6.79 ns at tt_1v80_27). The aim of 1.2 is met at both ff corners
-       and not at tt or ss, where what is left lies mostly on outa and outb
+       drop lies beside a preamp drain (1.14 to 1.35 times). The input pair's drains are now
+       shared and the preamp's PMOS sources meet a met2 bar, and the extracted delay is 0.95 to 1.22
+       times the schematic's (8.00 against 6.79 ns at tt_1v80_27). The aim of 1.2 is met at tt and
+       both ff corners and missed by 2 % at both ss corners
        (doc/failures/comparator_preamp_routing.rst).
      - ``comparator`` bench at five corners, extracted and ``--schematic``; ``make extract``
    * - 26
@@ -331,7 +332,7 @@ covered by the run named.
        router closes in four passes in place of eighteen. The whole-loop decks solve with KLU on one
        thread, which ran the mismatch deck on the extracted whole in 27 s of processor time against
        41 s with the default sparse solver. .ci/run prints every bench's processor time.
-     - processor time printed by .ci/run, 72.7 minutes in the CI run of 90403e7
+     - processor time printed by .ci/run, 79.1 minutes in the CI run of 48cd0e8
    * - 28
      - The step check (no figure moves by more than a tenth of its margin when the maximum step is
        divided by four) cannot judge the start-up row, whose figure moves in whole periods of about

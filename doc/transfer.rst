@@ -38,10 +38,10 @@ writes build/transfer/table.csv. The target fails if any point failed.
 Results
 -------
 
-The table was printed by ``make -j8 transfer`` on commit a834533 at tt_1v80_27, with one ngspice
+The table was printed by ``make -j8 transfer`` on commit 48cd0e8 at tt_1v80_27, with one ngspice
 thread a point, and the plots were written by ``make plots`` from the same runs. Every point settled and
-oscillated, and no integrator clipped. A point took 57 to 136 s of wall time (longest at u = +0.8),
-eight at a time beside other runs.
+oscillated, and no integrator clipped. A point took 70 to 145 s of wall time, beside the crossings and
+step runs.
 
 .. list-table::
    :header-rows: 1
@@ -53,109 +53,109 @@ eight at a time beside other runs.
      - f/f0
      - 1 - u^2
    * - -0.8
-     - 0.10072
-     - +0.00072
-     - 0.3541
-     - 0.360
+     - 0.10068
+     - +0.00068
+     - 0.3583
+     - 0.362
      - 0.36
    * - -0.7
-     - 0.15061
-     - +0.00061
-     - 0.5009
-     - 0.510
+     - 0.15060
+     - +0.00060
+     - 0.5060
+     - 0.511
      - 0.51
    * - -0.6
-     - 0.20055
-     - +0.00054
-     - 0.6274
-     - 0.638
+     - 0.20052
+     - +0.00052
+     - 0.6350
+     - 0.642
      - 0.64
    * - -0.5
-     - 0.25044
-     - +0.00044
-     - 0.7356
-     - 0.749
+     - 0.25042
+     - +0.00042
+     - 0.7439
+     - 0.752
      - 0.75
    * - -0.4
-     - 0.30036
-     - +0.00036
-     - 0.8243
-     - 0.839
+     - 0.30030
+     - +0.00030
+     - 0.8312
+     - 0.840
      - 0.84
    * - -0.3
-     - 0.35023
-     - +0.00023
-     - 0.8938
-     - 0.910
+     - 0.35027
+     - +0.00027
+     - 0.9011
+     - 0.911
      - 0.91
    * - -0.2
      - 0.40013
      - +0.00013
-     - 0.9428
-     - 0.959
+     - 0.9493
+     - 0.960
      - 0.96
    * - -0.1
-     - 0.45012
-     - +0.00012
-     - 0.9720
-     - 0.989
+     - 0.45010
+     - +0.00010
+     - 0.9797
+     - 0.990
      - 0.99
    * - 0.0
-     - 0.50002
-     - +0.00002
-     - 0.9827
+     - 0.50006
+     - +0.00006
+     - 0.9893
      - 1.000
      - 1.00
    * - +0.1
-     - 0.54968
-     - -0.00032
-     - 0.9717
-     - 0.989
+     - 0.54984
+     - -0.00016
+     - 0.9795
+     - 0.990
      - 0.99
    * - +0.2
-     - 0.59985
-     - -0.00015
-     - 0.9430
-     - 0.960
+     - 0.59978
+     - -0.00022
+     - 0.9504
+     - 0.961
      - 0.96
    * - +0.3
-     - 0.64971
-     - -0.00029
-     - 0.8938
+     - 0.64968
+     - -0.00032
+     - 0.9000
      - 0.910
      - 0.91
    * - +0.4
-     - 0.69951
-     - -0.00049
-     - 0.8244
-     - 0.839
+     - 0.69962
+     - -0.00038
+     - 0.8332
+     - 0.842
      - 0.84
    * - +0.5
-     - 0.74949
-     - -0.00051
-     - 0.7349
-     - 0.748
+     - 0.74945
+     - -0.00055
+     - 0.7431
+     - 0.751
      - 0.75
    * - +0.6
-     - 0.79941
-     - -0.00059
-     - 0.6271
-     - 0.638
+     - 0.79948
+     - -0.00052
+     - 0.6346
+     - 0.641
      - 0.64
    * - +0.7
      - 0.84932
      - -0.00068
-     - 0.5008
-     - 0.510
+     - 0.5067
+     - 0.512
      - 0.51
    * - +0.8
-     - 0.89929
-     - -0.00071
-     - 0.3542
-     - 0.360
+     - 0.89932
+     - -0.00068
+     - 0.3583
+     - 0.362
      - 0.36
 
-D follows (1 + u)/2 within 0.00072 over the whole range. The difference is mostly a gain error, and
+D follows (1 + u)/2 within 0.00068 over the whole range. The difference is mostly a gain error, and
 the slope of D against u fitted over the sweep is 0.4991 in place of 0.5, with an offset of 0.00003.
 The bench's 1 kOhm source resistance in series with R1 and the DAC switches' on-resistance in series
 with R2 each weaken their path by a share of this size. Which of them dominates was not traced. f/f0
@@ -185,6 +185,6 @@ The first op-amp's differential loop gain in its integrator, from the extracted 
 is measured by the Middlebrook double injection of benches/loop_gain.spice. The ``bode1`` bench
 includes benches/loop1.sp unchanged and only writes the loop gain to a file, so it prints the same
 figures as ``loop1``. The loop crosses 0 dB at 26.5 MHz with a phase margin of 67.0 deg, the
-``pm_deg`` that the bench printed there in the ``make plots`` run of commit a834533. The loop gain rises up to the op-amp's dominant pole near 5 kHz
+``pm_deg`` that the bench printed there in the ``make plots`` run of commit 48cd0e8. The loop gain rises up to the op-amp's dominant pole near 5 kHz
 because the feedback through C1 vanishes towards DC, and it stays flat up to the corner of C1 with R1
 and R2 in parallel, near 200 kHz.

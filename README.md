@@ -47,8 +47,8 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 ## Results
 
 The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
-(`.ci/run` with an empty HOME on a clean clone of commit 90403e7), in build/signoff/NAME/. It ended
-SIGNOFF PASS on all eight configurations in 12 min 44 s of wall time, with signoff's table reading all
+(`.ci/run` with an empty HOME on a clean clone of commit 48cd0e8), in build/signoff/NAME/. It ended
+SIGNOFF PASS on all eight configurations in 14 min 7 s of wall time, with signoff's table reading all
 36 judged rows of signoff/drawnasync.toml as met on extractions and no run log holding "Transient op".
 Every transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
@@ -58,12 +58,12 @@ doc/datasheet.rst has every row with its min, typical and max.
 
 | figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.979 MHz at tt; 0.736 (ss_1v62_125) to 1.309 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7497 | all five | `top`, whole extracted |
-| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2501 to 0.2509 (ff_1v98_125) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.00013 (ss_1v62_m40) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0061 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
-| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 11.2 (ff_1v98_125) to 19.0 (ss_1v62_m40) us | all five | `top`, whole extracted |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.986 MHz at tt; 0.743 (ss_1v62_125) to 1.316 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7500 | all five | `top`, whole extracted |
+| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2500 to 0.2508 (ff_1v98_125) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000088 (ss_1v62_m40) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0063 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
+| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 10.2 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
 | analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, whole extracted |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 71.6 dB (72.1 dB in signoff/opamp.toml) | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 19.6 MHz | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
@@ -71,25 +71,25 @@ doc/datasheet.rst has every row with its min, typical and max.
 | phase margin, CMFB loops | at least 45 deg | 61.0 (loop 1), 60.4 (loop 2), both at ff_1v98_125 | all five | `loop1`, `loop2`, op-amp, rc cell and bias extracted |
 | bias settling after 1 us and 10 ms supply ramps | at most 10 us | 0.25 us (ss_1v62_m40) | all five | `startup`, bias extracted |
 | bias running current | 5 to 15 uA | 5.50 (ss_1v62_m40) to 13.21 (ff_1v98_125) uA | all five | `startup`, bias extracted |
-| comparator half hysteresis | 45 to 55 mV | 50.30 to 50.54 mV | all five | `comparator`, comparator, DAC switches and bias extracted |
-| comparator delay at 0.5 V/us | 1 to 40 ns | 6.5 to 13.2 ns (ss_1v62_m40) | all five | `comparator`, extracted |
+| comparator half hysteresis | 45 to 55 mV | 50.10 to 50.63 mV | all five | `comparator`, comparator, DAC switches and bias extracted |
+| comparator delay at 0.5 V/us | 1 to 40 ns | 4.9 to 12.3 ns (ss_1v62_m40) | all five | `comparator`, extracted |
 | DAC switch on-resistance | at most 2 kOhm | 1.38 kOhm (ss_1v62_m40) | all five | `comparator`, extracted |
-| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.749 to 0.752 | all five | `top`, whole extracted |
-| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.0010 (ff_1v98_m40, 7 periods), 0.00012 (ss_1v62_125, 4 periods) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
-| model f0 against the transistors' | at most 5 % | 1.39 % (ss_1v62_m40), 0.61 % at tt | all five | `model`, fitted at the corner on the extracted cells |
-| model f0 | 0.6 to 1.5 MHz | 0.745 (ss_1v62_125) to 1.321 (ff_1v98_m40) MHz | all five | `model` |
-| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 60.85 dB (ss_1v62_m40), 61.09 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
+| f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.750 to 0.752 | all five | `top`, whole extracted |
+| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.00098 (ss_1v62_125, 4 periods), 0.00005 (ff_1v98_m40, 7 periods) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
+| model f0 against the transistors' | at most 5 % | 0.73 % at tt, 0.07 to 0.64 % elsewhere | all five | `model`, fitted at the corner on the extracted cells |
+| model f0 | 0.6 to 1.5 MHz | 0.745 (ss_1v62_125) to 1.309 (ff_1v98_m40) MHz | all five | `model` |
+| in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.32 dB (ss_1v62_m40), 61.26 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
 | decimator words differing from the model's | 0 | 0 of 40 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | unknown output bits after reset | 0 | 0 | tt_1v80_27 | `decimator`, RTL in Icarus |
 | setup and hold slack, slow corner (ss_100C_1v60, 5 % derate) | at least 0 ns | 0.121 ns, 0.697 ns | flow corners | `flow`, routed |
 | setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 0.733 ns, 0.256 ns | flow corners | `flow`, routed |
 | routed DRC violations | 0 | 0 (2891 cells) | | `flow`, routed |
 | drawn cells' DRC, LVS and own row | 0 errors, match | 0 errors in KLayout and Magic, LVS matched, rows met | tt_1v80_27 (op-amp: ss_1v62_125) | signoff/opamp.toml, rc1.toml, rc2.toml, comparator.toml, dac_switch.toml, bias.toml |
-| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.984 MHz | tt_1v80_27 | signoff/adsm.toml |
+| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.994 MHz | tt_1v80_27 | signoff/adsm.toml |
 
-The model's SNDR at the ff corners, which no row judges, is 59.2 to 59.4 dB, because f0 is higher there.
+The model's SNDR at the ff corners, which no row judges, is 59.6 to 59.7 dB, because f0 is higher there.
 `make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on the extracted whole of
-a834533. D stayed within 0.00072 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
+48cd0e8. D stayed within 0.00068 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
 and `make plots` made the transfer, limit-cycle and loop-gain plots from those runs.
 
 The `top`, `mismatch`, `sampler` and `zero_input` benches and the transfer sweep start the modulator as
@@ -121,53 +121,56 @@ The drawn comparator is slower than its schematic. With the bias and DAC switche
 (signoff/comparator.toml with the two missing corners added, extracted and with `--schematic`), its
 delay at the loop's input slope was 2.1 to 2.3 times the schematic's as first drawn, because the
 preamp's outputs ran along the routing channel. Drawn again with the preamp and output stage in
-columns, it was 1.28 to 1.45 times. A third drawing runs gp, gn and tail under the input pair and outa
-and outb over the PMOS row, so that no gate drop lies beside a preamp drain, and keeps gp and gn a free
-track apart. It is 1.14 to 1.35 times the schematic's (doc/failures/comparator_preamp_routing.rst),
-within the aim of 1.2 at both ff corners and short of it at tt and both ss corners, which
-signoff/pending lists as unmet:
+columns, it was 1.28 to 1.45 times. A third drawing ran gp, gn and tail under the input pair and outa
+and outb over the PMOS row, so that no gate drop lies beside a preamp drain (1.14 to 1.35 times). The
+fourth shares the input pair's drains, so outa and outb cross the channel on two wires each in place
+of three, feeds the preamp's PMOS sources from a met2 bar in place of straps beside every outa and outb
+drop, and moves gn and sp away from gp and sn. It is 0.95 to 1.22 times the schematic's
+(doc/failures/comparator_preamp_routing.rst), within the aim of 1.2 at tt and both ff corners and 1.22
+at both ss corners, which signoff/pending lists as unmet after three drawings against the aim. The
+figure moves by up to about 0.6 ns between layouts that barely differ at the ss corners, because the
+delay is timed from the threshold found on the slow ramp.
 
-| corner | schematic (ns) | first drawing (ns) | second drawing (ns) | drawn now (ns) | ratio now |
-|---|---|---|---|---|---|
-| tt_1v80_27 | 6.79 | 14.82 | 9.08 | 8.18 | 1.205 |
-| ss_1v62_m40 | 9.10 | 19.50 | 13.20 | 12.24 | 1.35 |
-| ss_1v62_125 | 8.08 | 16.82 | 11.30 | 10.50 | 1.30 |
-| ff_1v98_m40 | 5.62 | 12.70 | 7.18 | 6.40 | 1.14 |
-| ff_1v98_125 | 5.22 | 11.31 | 7.18 | 6.16 | 1.18 |
+| corner | schematic (ns) | first drawing (ns) | second (ns) | third (ns) | drawn now (ns) | ratio now |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 6.79 | 14.82 | 9.08 | 8.18 | 8.00 | 1.18 |
+| ss_1v62_m40 | 9.10 | 19.50 | 13.20 | 12.24 | 11.09 | 1.22 |
+| ss_1v62_125 | 8.08 | 16.82 | 11.30 | 10.50 | 9.83 | 1.22 |
+| ff_1v98_m40 | 5.62 | 12.70 | 7.18 | 6.40 | 5.62 | 1.00 |
+| ff_1v98_125 | 5.22 | 11.31 | 7.18 | 6.16 | 4.95 | 0.95 |
 
 The drawn bias cell delivered 10 % less current at first (7.8 against 8.7 uA at tt), because its
 fingered devices do not behave exactly as the single wide devices of the schematic. xr1 was shortened
 from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again (8.2 uA at tt).
 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
-and passives (`make crossings`) on the extracted cells and whole of 3919734. Every row was met there,
+and passives (`make crossings`) on the extracted cells and whole of 48cd0e8. Every row was met there,
 as recorded in doc/crossings.rst.
 
 Each whole-loop bench's step was checked by `make steps` at tt_1v80_27 and ss_1v62_m40, at its maximum
-step and at a quarter of it, on the extracted whole (the mismatch bench without mismatch): `mismatch`
-and `sampler` on a834533, `top` at 1 ns and 0.25 ns on 3919734. No judged figure moved by more than a
-tenth of its margin, the start-up compared through its interpolated crossing time. The same check of
-`top` at 2 ns and 0.5 ns on a834533 moved that crossing by 0.173 us at ss_1v62_m40 against a tenth of
-margin of 0.0997 us, which is why `top` now takes 1 ns.
+step and at a quarter of it, on the extracted whole of 48cd0e8 (the mismatch bench without mismatch).
+No judged figure moved by more than a tenth of its margin, the start-up compared through its
+interpolated crossing time. The same check of `top` at 2 ns and 0.5 ns on a834533 moved that crossing
+by 0.173 us at ss_1v62_m40 against a tenth of margin of 0.0997 us, which is why `top` now takes 1 ns.
 
 | bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |
 |---|---|---|---|---|---|---|---|
-| mismatch | ss_1v62_m40 | duty_error | 0.00019443 | 0.00010917 | 8.53e-05 | 0.00148 | within |
-| mismatch | tt_1v80_27 | duty_error | 0.00038211 | 0.00012014 | 0.000262 | 0.00146 | within |
-| sampler | ss_1v62_m40 | duty_difference | 0.00021589 | 0.00025292 | 3.7e-05 | 0.000978 | within |
-| sampler | tt_1v80_27 | duty_difference | 0.00044207 | 0.00035179 | 9.03e-05 | 0.000956 | within |
-| top | ss_1v62_m40 | duty_m05 | 0.25011 | 0.2502 | 9e-05 | 0.00199 | within |
-| top | ss_1v62_m40 | duty_p05 | 0.74972 | 0.74966 | 6e-05 | 0.00197 | within |
-| top | ss_1v62_m40 | duty_zero_error | 0.00013273 | 0.00017716 | 4.44e-05 | 0.000287 | within |
-| top | ss_1v62_m40 | f0_mhz | 0.78348 | 0.7832 | 0.00028 | 0.0183 | within |
-| top | ss_1v62_m40 | power_mw | 0.38515 | 0.38515 | 0 | 0.221 | within |
-| top | ss_1v62_m40 | startup_crossing_us | 17.77 | 17.854 | 0.084 | 0.0978 | within |
-| top | tt_1v80_27 | duty_m05 | 0.2504 | 0.25043 | 3e-05 | 0.00196 | within |
-| top | tt_1v80_27 | duty_p05 | 0.74949 | 0.74937 | 0.00012 | 0.00195 | within |
-| top | tt_1v80_27 | duty_zero_error | 9.9349e-05 | 0.00013949 | 4.01e-05 | 0.00029 | within |
-| top | tt_1v80_27 | f0_mhz | 0.9792 | 0.97745 | 0.00175 | 0.0379 | within |
-| top | tt_1v80_27 | power_mw | 0.6652 | 0.66527 | 7e-05 | 0.193 | within |
-| top | tt_1v80_27 | startup_crossing_us | 13.543 | 13.425 | 0.118 | 0.637 | within |
+| mismatch | ss_1v62_m40 | duty_error | 0.00023496 | 0.00014484 | 9.01e-05 | 0.00148 | within |
+| mismatch | tt_1v80_27 | duty_error | 6.5865e-05 | 3.5761e-06 | 6.23e-05 | 0.00149 | within |
+| sampler | ss_1v62_m40 | duty_difference | 0.00017354 | 0.00027916 | 0.000106 | 0.000983 | within |
+| sampler | tt_1v80_27 | duty_difference | 0.00053282 | 0.0010768 | 0.000544 | 0.000947 | within |
+| top | ss_1v62_m40 | duty_m05 | 0.25 | 0.25005 | 5e-05 | 0.002 | within |
+| top | ss_1v62_m40 | duty_p05 | 0.74997 | 0.74992 | 5e-05 | 0.002 | within |
+| top | ss_1v62_m40 | duty_zero_error | 8.7666e-05 | 0.00011585 | 2.82e-05 | 0.000291 | within |
+| top | ss_1v62_m40 | f0_mhz | 0.78697 | 0.78679 | 0.00018 | 0.0187 | within |
+| top | ss_1v62_m40 | power_mw | 0.38513 | 0.38514 | 1e-05 | 0.221 | within |
+| top | ss_1v62_m40 | startup_crossing_us | 17.854 | 17.852 | 0.002 | 0.106 | within |
+| top | tt_1v80_27 | duty_m05 | 0.25041 | 0.25043 | 2e-05 | 0.00196 | within |
+| top | tt_1v80_27 | duty_p05 | 0.74948 | 0.74947 | 1e-05 | 0.00195 | within |
+| top | tt_1v80_27 | duty_zero_error | 1.1106e-05 | 6.6381e-05 | 5.53e-05 | 0.000299 | within |
+| top | tt_1v80_27 | f0_mhz | 0.98556 | 0.98368 | 0.00188 | 0.0386 | within |
+| top | tt_1v80_27 | power_mw | 0.66492 | 0.66497 | 5e-05 | 0.194 | within |
+| top | tt_1v80_27 | startup_crossing_us | 13.495 | 13.383 | 0.112 | 0.643 | within |
 
 ## Layout
 
@@ -185,7 +188,7 @@ doc/rc2_layout.png and doc/adsm_layout.png.
 | cell | script | matched groups and how |
 |---|---|---|
 | `opamp` | layout/opamp.py | input pair xm1/xm2 with cascodes in one common-centroid row d1 [1c 1 2 2c 2c 2 1 1c] d1, PMOS loads xm3a/xm4a as its mirror d2 [4a 3a 3a 4a] d2, CMFB pair ABBA, all with dummies; sense resistor chains in ABBA order between dummy stripes; Miller resistors and MIMs as mirrored pairs |
-| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as outa [1 2 2 1] outa and outb [2 1 1 2] outb between dummies; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so mir and out cross the channel as straight wires; gp, gn and tail on tracks under the input pair and outa and outb over the PMOS row, gp and gn a free track apart; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
+| `comparator` | layout/comparator.py | preamp pair xm1/xm2 as tail [1 1 2 2] tail and tail [2 2 1 1] tail between dummies, drains shared; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so mir and out cross the channel as straight wires; gp, gn and tail on tracks under the input pair and outa and outb over the PMOS row, the preamp's PMOS sources on a met2 bar under that row; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
 | `dac_switch` | layout/dac_switch.py | the two gates into outn are the mirror image of the two into outp about the cell's centre, with y and yb exchanged and crossing at the centre; vrefh and vrefl on 0.8 um met2 |
 | `rc1`, `rc2` | layout/rc1.py, layout/rc2.py | each string from pairs of stripes in five blocks [1p 2p 1n 2n 2n 1n 2p 1p] (3 and 4 in rc2), each block symmetric about its centre, so R1, R2 and both sides share one centroid, with a dummy stripe at each end; R4's three extra units a side at the array's centre as [4p \| 4n 4n \| 4p 4p \| 4n]; MIM units in columns P N X N P, in rc1 with X a P unit under an N unit, and in rc2 four rows high with one P unit in the second column and its image about the array's centre in the fourth, bottom plates on outp/outn, edged by 2 um capm dummy strips on one vss frame |
 | `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row, away from them, vrefh and vrefl on 2 um met3 over the DAC switches, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
@@ -213,18 +216,18 @@ on that net (`python3 -m drawnasync.wiring` on build/signoff/CELL/netlists/CELL.
 | `opamp` | 9487.6 | 622.5 | inp/inn 6.1/6.0 (0.2 %), s1/s2 7.7/8.0 (4.0 %), d1/d2 45.8/45.3 (1.2 %), zp/zn 77.7/77.2 (0.6 %), outp/outn 111.5/111.5 (0.0 %) |
 | `rc1` | 16246.8 | 350.8 | sump/sumn 39.4/41.0 (3.9 %), outp/outn 105.0/100.3 (4.5 %), inp/inn 6.3/8.3, refp/refn 8.2/6.8 |
 | `rc2` | 25710.7 | 506.0 | sump/sumn 47.5/49.7 (4.4 %), outp/outn 178.0/171.2 (3.8 %), inp/inn 5.9/7.6, refp/refn 7.5/6.3 |
-| `comparator` | 3257.9 | 178.5 | inp/inn 4.8/4.7 (1.8 %), gp/gn 16.6/17.0 (2.1 %), outa/outb 12.2/10.5 (13.5 %), mir/out 5.0/4.4 (11.8 %), fbp/fbn 7.4/8.2 (9.7 %), y/yb 8.5/9.3 (8.0 %) |
+| `comparator` | 3257.9 | 174.1 | inp/inn 4.8/4.7 (2.3 %), gp/gn 16.4/15.8 (3.2 %), outa/outb 9.2/8.3 (9.5 %), mir/out 5.0/4.4 (12.8 %), fbp/fbn 7.4/8.1 (7.8 %), y/yb 8.6/8.8 (2.3 %) |
 | `dac_switch` | 121.5 | 33.6 | outp/outn 5.6/5.6 (0.0 %), y/yb 6.4/6.3 (1.2 %) |
 | `bias` | 3118.6 | 264.9 | none differential; its current outputs ibias_op1, ibias_op2 and ibias_cmp (8.2, 5.4 and 7.7 fF) feed diode loads, where the capacitance does not set the current |
-| `adsm` | 81603.1 | 3371.6 | sum1p/sum1n 68.8/71.3 (3.4 %), sum2p/sum2n 77.1/80.0 (3.6 %), out1p/out1n 277.8/269.6 (2.9 %), out2p/out2n 348.2/332.4 (4.5 %), dac1p/dac1n 102.7/106.7 (3.8 %), dac2p/dac2n 65.3/59.6 (8.7 %), y/yb 34.0/37.1 (8.4 %) |
+| `adsm` | 81603.1 | 3367.3 | sum1p/sum1n 68.8/71.3 (3.4 %), sum2p/sum2n 77.1/80.0 (3.6 %), out1p/out1n 277.8/269.6 (2.9 %), out2p/out2n 348.3/332.4 (4.5 %), dac1p/dac1n 102.7/106.7 (3.8 %), dac2p/dac2n 65.3/59.6 (8.7 %), y/yb 34.0/36.6 (7.1 %) |
 
 The whole modulator is 182.77 um x 446.48 um, 81 603 um², as layout/adsm.py prints it for the drawn
 layout. Its placed cells take 67 552 um² and its wiring and spacing 17.2 %, against a budget of about
 75 000 um² with about 15 % for wiring, which signoff/pending lists as unmet. The placed cells alone
 take 90 % of the budget. rc2's MIM array is five columns wide like rc1's, so both fill the column, but
 the bias and the comparator, side by side in the top row, are about 20 um wider than that column and
-set the width of the side channels. The comparator's redrawings left outa/outb 13.5 % apart and
-mir/out, fbp/fbn and y/yb 8 to 12 %, against 2.6 % at most in the first drawing. The differences of the rc cells' inp/inn and refp/refn are a
+set the width of the side channels. The comparator's redrawings left outa/outb 9.5 % apart and
+mir/out and fbp/fbn 8 to 13 %, against 2.6 % at most in the first drawing. The differences of the rc cells' inp/inn and refp/refn are a
 few fF on nets driven from low impedance.
 
 ## Use
@@ -291,100 +294,98 @@ CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs n
 netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
 sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
 
-CI on a clean clone of commit 90403e7 with an empty HOME took 764 s on an 8-core machine, all eight
-configurations running at once. signoff/drawnasync.toml took 720 s, and every other configuration
-between 10 and 92 s. The wall time of every bench, from the files that each run left
+CI on a clean clone of commit 48cd0e8 with an empty HOME took 847 s on an 8-core machine, all eight
+configurations running at once. signoff/drawnasync.toml took 799 s, and every other configuration
+between 11 and 96 s. The wall time of every bench, from the files that each run left
 (`python3 -m drawnasync.walltime`, which .ci/run prints at its end):
 
 | configuration | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|---|
-| adsm | fault adsm_dac_crossed | 1 | 5 | 5 |
-| adsm | mismatch | 1 | 55 | 55 |
-| bias | fault dead_startup | 1 | 28 | 28 |
-| bias | fault latch_source | 1 | 2 | 2 |
-| bias | startup | 1 | 31 | 31 |
-| comparator | comparator | 1 | 46 | 46 |
-| comparator | fault comparator_level | 1 | 37 | 37 |
-| comparator | fault comparator_rf_bridge | 1 | 2 | 2 |
-| dac_switch | comparator | 1 | 52 | 52 |
+| adsm | fault adsm_dac_crossed | 1 | 4 | 4 |
+| adsm | mismatch | 1 | 72 | 72 |
+| bias | fault dead_startup | 1 | 36 | 36 |
+| bias | fault latch_source | 1 | 36 | 36 |
+| bias | startup | 1 | 37 | 37 |
+| comparator | comparator | 1 | 48 | 48 |
+| comparator | fault comparator_level | 1 | 40 | 40 |
+| comparator | fault comparator_rf_bridge | 1 | 1 | 1 |
+| dac_switch | comparator | 1 | 49 | 49 |
 | dac_switch | fault dac_gate_swap | 1 | 2 | 2 |
-| drawnasync | comparator | 5 | 48 | 212 |
-| drawnasync | decimator | 1 | 8 | 8 |
-| drawnasync | fault cmfb_polarity | 1 | 8 | 8 |
-| drawnasync | fault comparator_level_model | 1 | 98 | 98 |
-| drawnasync | fault decimator_carry | 1 | 9 | 9 |
-| drawnasync | flow | 1 | 257 | 257 |
-| drawnasync | loop1 | 5 | 3 | 14 |
-| drawnasync | loop2 | 5 | 3 | 14 |
-| drawnasync | mismatch | 60 | 49 | 1554 |
-| drawnasync | model | 5 | 115 | 513 |
-| drawnasync | sampler | 2 | 279 | 446 |
-| drawnasync | startup | 5 | 17 | 81 |
-| drawnasync | top | 5 | 199 | 919 |
-| opamp | fault miller_via | 1 | 2 | 2 |
-| opamp | loop1 | 1 | 15 | 15 |
+| drawnasync | comparator | 5 | 56 | 228 |
+| drawnasync | decimator | 1 | 10 | 10 |
+| drawnasync | fault cmfb_polarity | 1 | 10 | 10 |
+| drawnasync | fault comparator_level_model | 1 | 112 | 112 |
+| drawnasync | fault decimator_carry | 1 | 10 | 10 |
+| drawnasync | flow | 1 | 286 | 286 |
+| drawnasync | loop1 | 5 | 3 | 15 |
+| drawnasync | loop2 | 5 | 4 | 15 |
+| drawnasync | mismatch | 60 | 53 | 1609 |
+| drawnasync | model | 5 | 119 | 536 |
+| drawnasync | sampler | 2 | 324 | 507 |
+| drawnasync | startup | 5 | 18 | 87 |
+| drawnasync | top | 5 | 225 | 980 |
+| opamp | fault miller_via | 1 | 3 | 3 |
+| opamp | loop1 | 1 | 16 | 16 |
 | rc1 | fault missing_unit | 1 | 2 | 2 |
 | rc1 | rc1 | 1 | 9 | 9 |
-| rc2 | rc2 | 1 | 8 | 8 |
+| rc2 | rc2 | 1 | 9 | 9 |
 
-The run took 72.7 minutes of processor time (`times` at the end of .ci/run: 71 min 29 s user and
-1 min 12 s system), within the budget of 150 minutes and the aim of 100. One layout script and its
-extractions and benches ran beside it at the lowest priority (`nice -n 19`), which can only have raised
-the figures below. The CI run of 9efac4f had taken 193.6 minutes, with `make steps` running beside it
-at low priority. A mismatch sample took 84 s there and 24 s here. KLU accounts for about a third of
-that (27 against 41 s alone on one extraction), and the rest was not traced, though the runs beside
-that CI are the likely cause. .ci/run
-samples the user and system time of every process that works in a folder under build/signoff
-(`python3 -m drawnasync.cputime`), which gives each bench's share:
+The run took 79.1 minutes of processor time (`times` at the end of .ci/run: 77 min 48 s user and
+1 min 20 s system), within the budget of 150 minutes and the aim of 100, with nothing else running on
+the machine. The CI run of 90403e7, with one low-priority layout run beside it, took 72.7 minutes, and
+that of 9efac4f 193.6 minutes, with `make steps` beside it at low priority. A mismatch sample took 84 s
+there and 25 s here. KLU accounts for about a third of that (27 against 41 s alone on one extraction),
+and the rest was not traced, though the runs beside that CI are the likely cause. .ci/run samples the
+user and system time of every process that works in a folder under build/signoff (`python3 -m
+drawnasync.cputime`), which gives each bench's share:
 
 | configuration | bench or check | processor time (s) |
 |---|---|---|
-| adsm | mismatch | 31 |
-| adsm | drc | 10 |
-| adsm | cells | 2 |
+| adsm | mismatch | 36 |
+| adsm | drc | 11 |
+| adsm | cells | 3 |
 | adsm | fault adsm_dac_crossed | 2 |
-| bias | fault dead_startup | 18 |
-| bias | startup | 17 |
-| bias | drc | 5 |
+| bias | fault dead_startup | 20 |
+| bias | startup | 19 |
+| bias | drc | 6 |
 | bias | cells | 0 |
 | bias | fault latch_source | 0 |
-| comparator | fault comparator_level | 28 |
-| comparator | comparator | 24 |
-| comparator | drc | 5 |
-| comparator | cells | 0 |
+| comparator | comparator | 28 |
+| comparator | fault comparator_level | 26 |
+| comparator | drc | 6 |
+| comparator | cells | 1 |
 | comparator | fault comparator_rf_bridge | 0 |
 | dac_switch | comparator | 27 |
-| dac_switch | drc | 4 |
+| dac_switch | drc | 6 |
+| dac_switch | cells | 1 |
 | dac_switch | fault dac_gate_swap | 0 |
-| dac_switch | cells | 0 |
-| drawnasync | mismatch | 1445 |
-| drawnasync | top | 775 |
-| drawnasync | flow | 510 |
-| drawnasync | model | 435 |
-| drawnasync | sampler | 412 |
-| drawnasync | comparator | 190 |
-| drawnasync | fault comparator_level_model | 91 |
-| drawnasync | startup | 80 |
-| drawnasync | loop2 | 13 |
-| drawnasync | loop1 | 12 |
+| drawnasync | mismatch | 1502 |
+| drawnasync | top | 845 |
+| drawnasync | flow | 578 |
+| drawnasync | model | 485 |
+| drawnasync | sampler | 477 |
+| drawnasync | comparator | 206 |
+| drawnasync | fault comparator_level_model | 105 |
+| drawnasync | startup | 85 |
+| drawnasync | loop2 | 14 |
+| drawnasync | loop1 | 13 |
 | drawnasync | fault cmfb_polarity | 10 |
-| drawnasync | decimator | 7 |
-| drawnasync | fault decimator_carry | 7 |
+| drawnasync | fault decimator_carry | 10 |
+| drawnasync | decimator | 9 |
 | drawnasync | cells | 3 |
-| opamp | drc | 6 |
+| opamp | drc | 7 |
 | opamp | loop1 | 2 |
-| opamp | fault miller_via | 0 |
-| opamp | cells | 0 |
-| rc1 | drc | 5 |
+| opamp | cells | 1 |
+| opamp | fault miller_via | 1 |
+| rc1 | drc | 6 |
 | rc1 | cells | 0 |
 | rc1 | fault missing_unit | 0 |
-| rc1 | rc1 | 0 |
 | rc2 | drc | 5 |
 | rc2 | cells | 0 |
 | rc2 | rc2 | 0 |
-| all | | 4186 |
+| all | | 4555 |
 
-`mismatch` takes 35 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
+`mismatch` takes 33 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
 4 ns maximum step. `top` at its 1 ns step, the flow, the model and the clocked `sampler` window follow.
 
 ## Documents
