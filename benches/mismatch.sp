@@ -1,7 +1,5 @@
 drawnasync mismatch: zero-input duty cycle of one mismatch sample
 
-.options klu
-
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice

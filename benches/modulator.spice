@@ -5,9 +5,11 @@
 * maximum time step of the whole-loop benches with their clock held, shown fine enough by runs at
 * a quarter of it (make steps). at 4 ns the extracted whole's start-up read 19.9 us at tt_1v80_27
 * against 13.7 us at 1 ns, so only the mismatch deck, which reads D alone, keeps 4 ns. top takes 1 ns
-* for its start-up row. the decks that include this solve with klu, which ran the mismatch deck on the
-* extracted whole in 27 s of processor time against 41 s with sparse.
+* for its start-up row.
 .param tmax=2n
+
+* klu ran the mismatch deck on the extracted whole in 27 s of processor time against 41 s with sparse
+.options klu
 vanalog vdd_src 0 pwl(0 0 {tramp} {vdd})
 rvdd vdd_src vdd 1
 vdigital vdig_src 0 pwl(0 0 {tramp} {vdd})

@@ -1,7 +1,5 @@
 drawnasync sampler: the two flops clocked on transistors behind the whole modulator, at zero input
 
-.options klu
-
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice

@@ -1,7 +1,5 @@
 drawnasync top: whole modulator from its supply ramp, then at u = 0, +0.5 and -0.5
 
-.options klu
-
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice

@@ -1,7 +1,5 @@
 drawnasync transfer: whole modulator at one input u
 
-.options klu
-
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice

@@ -1,7 +1,5 @@
 drawnasync zero input: the transistors' limit cycle for the model, as long as the model's f0 needs
 
-.options klu
-
 .include spice/integrator.spice
 .include spice/adsm.spice
 .include benches/modulator.spice

@@ -110,7 +110,7 @@ alone. At 4 ns the extracted whole's start-up read 19.9 us at tt_1v80_27 against
 while D over the mismatch window moved by at most 2.6e-4 (tt_1v80_27). `top` takes 1 ns because its
 start-up row has only 1 us of margin at ss_1v62_m40, where the interpolated start-up moved 0.17 us
 from 2 ns to 0.5 ns, more than a tenth of that margin. The whole-loop decks solve with KLU on one
-thread (`.options klu`). On the extracted whole of 66c6fdd at tt_1v80_27 it ran the mismatch deck in
+thread (`.options klu` in their shared harness, benches/modulator.spice). On the extracted whole of 66c6fdd at tt_1v80_27 it ran the mismatch deck in
 27 s of processor time against 41 s with ngspice's default sparse solver, and moved no figure of `top`
 by more than its step check allows (D at +0.5 by 1.4e-4). The block benches keep the default solver,
 because KLU did not make them faster, and KLU breaks .noise. The `sampler` bench runs the two flops clocked on transistors for 6.5 us
