@@ -8,6 +8,12 @@ drawnasync top: whole modulator from its supply ramp, then at u = 0, +0.5 and -0
 * to 0.5 ns, more than a tenth of that margin, so this deck takes 1 ns
 .param tmax=1n
 
+* the start-up is read from each period's duty against a 0.001 bound, about 1 ns of a period. with
+* ngspice's default truncation-error tolerance (trtol 7) at 1 ns, that duty scattered by up to half
+* the bound from period to period, and the start-up crossing at tt_1v80_27 moved 1.2 us against a
+* quarter of the step; with trtol 1 it moved 0.006 us there and 0.016 us at ss_1v62_m40
+.options trtol=1
+
 * u = 0 for 28.5 us, then 18 us at +0.5 and at -0.5
 * the loop starts by itself from the ramp, and its start-up is read against the settled zero-input
 * cycle of 20.5 to 28.5 us, since no window opens before the 20 us start-up bound.

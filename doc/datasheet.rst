@@ -275,8 +275,9 @@ op-amp's outputs and the top plates on the summing nodes.
 
 The whole modulator places these cells in one column, each op-amp under its own passives, so that each
 integrator's summing nodes and outputs stay in one side channel. The summing nodes run on met4 between
-vss shields, y and yb stay in the top row away from them, vrefh and vrefl run on 2 um met3 over
-the DAC switches, and the supplies form a met3 ring. The script writes the LEF abstract of the macro.
+vss shields, y and yb stay in the top row away from them, the DAC switches sit in the comparator's
+empty north-west corner with vrefh and vrefl on 2 um met3 over them, and the supplies form a met3
+ring. The script writes the LEF abstract of the macro.
 
 Behavioural model
 -----------------

@@ -43,10 +43,15 @@ def pillar(x0, y0, x1, y1, low, high):
         box(metal, x0, y0, x1, y1)
 
 
+SIZES = {}
+
+
 def size(name):
-    layout = db.Layout()
-    layout.read(str(ROOT / f"build/layout/{name}.gds"))
-    return layout.top_cell().bbox()
+    if name not in SIZES:
+        layout = db.Layout()
+        layout.read(str(ROOT / f"build/layout/{name}.gds"))
+        SIZES[name] = layout.top_cell().bbox()
+    return SIZES[name]
 
 
 def at(pins, name):
@@ -58,7 +63,7 @@ def at(pins, name):
 # west and rc1 mirrored to face it, op-amp 2 mirrored with its pins east and rc2 facing it. Each
 # integrator's summing nodes and outputs thus stay in one side channel; out1 climbs the west channel
 # to rc2's inputs and out2 the east channel to the comparator. The bias and the comparator share the
-# top row, with the DAC switches over the comparator's west end.
+# top row, with the DAC switches inside the comparator's north-west corner.
 # The top row is wider than the column and sets the west channel's width. WEST is the least it may
 # be, which keeps ibias2's via stack in the bias clear of the bias's met3 riser.
 RING_WIDTH = 1200
@@ -82,14 +87,17 @@ top_row = rc2_box.top + MID
 bias_box, bias = cell.place("bias", EDGE, top_row)
 comparator_box, comparator = cell.place("comparator", column_e + EAST - size("comparator").width(), top_row)
 assert comparator_box.left - bias_box.right >= SPLIT, "no room for the gap between the bias and the comparator"
-# the reference lines over the DAC switches must clear the bias's met3, should the comparator shrink
-dac_bottom = max(comparator_box.top + 300, bias_box.top + 4600 - size("dac_switch").height())
+# The comparator holds nothing above its PMOS row's vdd rail, which ends 25.72 um up, west of its y
+# line at 53 um, so the DAC switches sit in that corner, their p-tap ring 1 um over the rail, and the
+# top row is no taller than the bias.
+dac_bottom = comparator_box.bottom + 26720
 dac1_box, dac1 = cell.place("dac_switch", comparator_box.left + 1000, dac_bottom)
 dac2_box, dac2 = cell.place("dac_switch", dac1_box.right + 1500, dac_bottom)
-dac1_x, dac2_x = dac1_box.left + 5870, dac2_box.left + 5870
+# each switch's stubs are placed from its centre line, on which its reference pins lie
+dac1_x, dac2_x = dac1["vrefl"][1], dac2["vrefl"][1]
 
 width = column_e + EAST + EDGE
-height = dac1_box.top + EDGE
+height = max(bias_box.top, comparator_box.top, dac1_box.top) + EDGE
 
 # supply ring, vss outside and vdd inside, both on met3; every leaf's rails run out to it on met1
 ring = {}
@@ -256,8 +264,7 @@ for net, level, offset, name in (("dac1n", 8000, 1700, "refn"), ("dac1p", 7000, 
 # and y and yb under its bottom.
 DAC_STUBS = {"vrefl": (-4200, "n"), "vrefh": (-3000, "n"), "y": (-3500, "s"), "yb": (-2800, "s"),
              "outp": (-1800, "s"), "outn": (2000, "s")}
-comparator_top = comparator_box.top
-levels = {"y": comparator_top + 600, "yb": comparator_top + 1300}
+levels = {"y": dac_bottom + 300, "yb": dac_bottom + 1000}
 band = {"dac1p": top_row - 1300, "dac1n": top_row - 2050, "dac2p": top_row - 2800,
         "dac2n": top_row - 3550}
 lines = {"vrefh": dac1_box.top - 3600, "vrefl": dac1_box.top - 1200}
@@ -282,9 +289,10 @@ for index, (pins, origin) in enumerate(((dac1, dac1_x), (dac2, dac2_x)), 1):
 tap("w", "dac2p", *at(rc2, "refp"))
 tap("w", "dac2n", *at(rc2, "refn"))
 
-# y leaves the comparator's north edge on met3, and yb its south edge, from where it climbs on met4
-# over the comparator, which has none. Each runs west under the DAC switches to their stubs on its own
-# level, and both stay in the top row, far from the summing nodes.
+# y leaves the comparator's north edge on met3 and turns back down its own line to its level, and yb
+# leaves the south edge, from where it climbs on met4 over the comparator, which has none, and passes
+# over y's line before it drops. Each runs west under the DAC switches to their stubs on its own level,
+# and both stay in the top row, far from the summing nodes.
 gap = [bias_box.right + 500, bias_box.right + 1500]
 exits = {"vrefh": dac2_x + 3000, "vrefl": dac2_x + 4500, "y": dac2_x + 6200, "yb": dac2_x + 7400}
 west_stub = {net: dac1_x + DAC_STUBS[net][0] for net in ("y", "yb")}
@@ -294,9 +302,10 @@ wire("met3", 330, (x, y), (x, levels["y"]), (west_stub["y"], levels["y"]))
 x, y = at(comparator, "yb")
 wire("met3", 330, (x, y), (x, below))
 cell.via("via3", x, below, ["met3", "met4"])
-wire("met4", 300, (x, below), (x, levels["yb"]))
-drop(x, levels["yb"])
-wire("met3", 330, (x, levels["yb"]), (west_stub["yb"], levels["yb"]))
+turn = at(comparator, "y")[0] - 800
+wire("met4", 300, (x, below), (x, levels["yb"]), (turn, levels["yb"]))
+drop(turn, levels["yb"])
+wire("met3", 330, (turn, levels["yb"]), (west_stub["yb"], levels["yb"]))
 
 # vrefl joins the bias's east end in the gap and runs under the comparator to its south pin, then
 # rises in the gap on met4 over the vrefh line to its own
@@ -312,23 +321,30 @@ wire("met3", 400, (gap[0], below), (gap[0], at(bias, "vrefl")[1]))
 
 # references
 # Two 2 um met3 lines over the DAC switches, fed from the north edge, so the switches' sources see
-# little resistance; the bias's vrefh rises to its line over the bias's PMOS row, which has no met4.
-x = at(bias, "vrefh")[0]
-stack(x, at(bias, "vrefh")[1])
-wire("met4", 300, (x, at(bias, "vrefh")[1]), (x, lines["vrefh"]))
-drop(x, lines["vrefh"])
-wire("met3", 2000, (x, lines["vrefh"]), (exits["vrefh"], lines["vrefh"]))
+# little resistance. The lines lie below the top of the bias, whose east end holds met3 and met4 up
+# to 37.8 um, so the bias's vrefh rises on met4 over its PMOS row, which has none, runs east along the
+# bias's top edge, 0.9 um clear of its met4, and comes down in the gap onto its line.
+x, y = at(bias, "vrefh")
+over = bias_box.top - 900
+stack(x, y)
+wire("met4", 300, (x, y), (x, over), (gap[1], over), (gap[1], lines["vrefh"]))
+drop(gap[1], lines["vrefh"])
+wire("met3", 2000, (gap[1], lines["vrefh"]), (exits["vrefh"], lines["vrefh"]))
 wire("met3", 2000, (gap[0], lines["vrefl"]), (exits["vrefl"], lines["vrefl"]))
 
-# vdd for the comparator and the bias's start-up latch, up the gap to the ring
+# vdd for the comparator and the bias's start-up latch
+# The latch's pin joins the comparator's PMOS rail on met1 in the gap, and the rail rises on met4 to
+# the ring east of the DAC switches, so the comparator's supply current never flows in the bias's rails.
 x, y = at(bias, "vdd_start")
 wire("met2", 300, (x, y), (gap[1], y))
-stack(gap[1], y)
+cell.via("via1", gap[1], y, ["met1", "met2"])
 x, y = at(comparator, "vdd")
-box("met1", gap[1], y - 300, x, y + 300)
-pillar(gap[1] - 400, y - 300, gap[1] + 400, y + 300, "met1", "met4")
-wire("met4", 600, (gap[1], at(bias, "vdd_start")[1]), (gap[1], ring["vdd"][2]))
-pillar(gap[1] - 400, ring["vdd"][2] - 500, gap[1] + 400, ring["vdd"][2] + 500, "met3", "met4")
+wire("met1", 300, (gap[1], at(bias, "vdd_start")[1]), (gap[1], y))
+box("met1", gap[1] - 150, y - 300, x, y + 300)
+riser = comparator_box.left + 40000
+pillar(riser - 400, y - 300, riser + 400, y + 300, "met1", "met4")
+wire("met4", 600, (riser, y), (riser, ring["vdd"][2]))
+pillar(riser - 400, ring["vdd"][2] - 500, riser + 400, ring["vdd"][2] + 500, "met3", "met4")
 
 # DAC supplies, from their rails' east ends up to the rings
 # vss turns north on met1 before its pillar, which would otherwise land on the y and yb lines
@@ -397,8 +413,9 @@ text += ["  END", "END adsm", "", "END LIBRARY", ""]
 (ROOT / "build/layout/adsm.lef").write_text("\n".join(text))
 
 # area
+# the DAC switches lie inside the comparator's box, so the cells' boxes are counted as their union
 placed = [opamp1_box, opamp2_box, rc1_box, rc2_box, comparator_box, bias_box, dac1_box, dac2_box]
-cells = sum(b.width() * b.height() for b in placed) / 1e6
+cells = db.Region(placed).merged().area() / 1e6
 total = width * height / 1e6
 print(f"adsm {width / 1000:.2f} x {height / 1000:.2f} um = {total:.0f} um2; placed cells {cells:.0f} um2; "
       f"wiring and spacing {100 * (1 - cells / total):.1f} %")

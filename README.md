@@ -191,7 +191,7 @@ doc/rc2_layout.png and doc/adsm_layout.png.
 | `comparator` | layout/comparator.py | preamp pair xm1/xm2 as tail [1 1 2 2] tail and tail [2 2 1 1] tail between dummies, drains shared; cross-coupled pair [5 6 6 5] and diode loads [4 3 3 4] straight over it, and the output stage [7 8 8 7] straight over its mirror [9 10 10 9], so mir and out cross the channel as straight wires; gp, gn and tail on tracks under the input pair and outa and outb over the PMOS row, the preamp's PMOS sources on a met2 bar under that row; Rin and the eight Rf units of both sides in one interleaved array of 36 equal stripes, each side the mirror of the other, with dummies at both ends; level switches mirrored; y leaves at the top edge and yb and vrefl at the bottom edge, away from inp and inn on the far side |
 | `dac_switch` | layout/dac_switch.py | the two gates into outn are the mirror image of the two into outp about the cell's centre, with y and yb exchanged and crossing at the centre; vrefh and vrefl on 0.8 um met2 |
 | `rc1`, `rc2` | layout/rc1.py, layout/rc2.py | each string from pairs of stripes in five blocks [1p 2p 1n 2n 2n 1n 2p 1p] (3 and 4 in rc2), each block symmetric about its centre, so R1, R2 and both sides share one centroid, with a dummy stripe at each end; R4's three extra units a side at the array's centre as [4p \| 4n 4n \| 4p 4p \| 4n]; MIM units in columns P N X N P, in rc1 with X a P unit under an N unit, and in rc2 four rows high with one P unit in the second column and its image about the array's centre in the fourth, bottom plates on outp/outn, edged by 2 um capm dummy strips on one vss frame |
-| `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row, away from them, vrefh and vrefl on 2 um met3 over the DAC switches, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
+| `adsm` | layout/adsm.py | places the cells above in one column, each op-amp under its own passives, so that each integrator's summing nodes and outputs stay in one side channel; the summing nodes on met4 between vss shields, y and yb in the top row, away from them, the DAC switches in the comparator's empty north-west corner with vrefh and vrefl on 2 um met3 over them, the supplies on a met3 ring; writes the LEF abstract build/layout/adsm.lef |
 | `bias` | layout/bias.py | mirror xm3/xm4 and copies xm5 to xm7 in one interdigitated row of 8/4 fingers with dummies; xm2 as four units of xm1 in a B B A B B row with dummies; xr1 folded into six stripes between dummy stripes; the vcm divider's halves interleaved A B B A A B between dummies; the start-up latch in its own ring, with its two MIMs over its PMOS |
 
 Each cell has a configuration of kind analog of its own (signoff/opamp.toml, including the locked
