@@ -83,7 +83,7 @@ build/crossings/%.log: FORCE layout
 STEP_BENCHES := top mismatch sampler
 STEP_CORNERS := tt_1v80_27 ss_1v62_m40
 STEP_RUNS := $(foreach bench,$(STEP_BENCHES),$(foreach corner,$(STEP_CORNERS),$(bench).$(corner)))
-QUARTER_top := 2.5e-10
+QUARTER_top := 5e-10
 QUARTER_sampler := 5e-10
 QUARTER_mismatch := 1e-9
 

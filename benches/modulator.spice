@@ -4,8 +4,8 @@
 
 * maximum time step of the whole-loop benches with their clock held, shown fine enough by runs at
 * a quarter of it (make steps). at 4 ns the extracted whole's start-up read 19.9 us at tt_1v80_27
-* against 13.7 us at 1 ns, so only the mismatch deck, which reads D alone, keeps 4 ns. top takes 1 ns
-* for its start-up row.
+* against 13.7 us at 1 ns, so only the mismatch deck, which reads D alone, keeps 4 ns. top takes 2 ns
+* with a tighter truncation-error tolerance for its start-up row.
 .param tmax=2n
 
 * klu ran the mismatch deck on the extracted whole in 27 s of processor time against 41 s with sparse

@@ -4,14 +4,12 @@ drawnasync top: whole modulator from its supply ramp, then at u = 0, +0.5 and -0
 .include spice/adsm.spice
 .include benches/modulator.spice
 
-* the start-up row has about 1 us of margin at ss_1v62_m40, and its crossing moved 0.17 us from 2 ns
-* to 0.5 ns, more than a tenth of that margin, so this deck takes 1 ns
-.param tmax=1n
-
 * the start-up is read from each period's duty against a 0.001 bound, about 1 ns of a period. with
-* ngspice's default truncation-error tolerance (trtol 7) at 1 ns, that duty scattered by up to half
-* the bound from period to period, and the start-up crossing at tt_1v80_27 moved 1.2 us against a
-* quarter of the step; with trtol 1 it moved 0.006 us there and 0.016 us at ss_1v62_m40
+* ngspice's default truncation-error tolerance (trtol 7), that duty scattered from period to period:
+* the start-up crossing at ss_1v62_m40 moved 0.17 us from a 2 ns to a 0.5 ns step, and at tt_1v80_27
+* 1.2 us from 1 ns to 0.25 ns, against tenths of margin of 0.1 and 0.44 us. with trtol 1 it moved
+* 0.002 us at tt_1v80_27 and 0.025 us at ss_1v62_m40 from 2 ns to 0.5 ns, so this deck takes 2 ns
+.param tmax=2n
 .options trtol=1
 
 * u = 0 for 28.5 us, then 18 us at +0.5 and at -0.5

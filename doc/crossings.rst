@@ -65,8 +65,8 @@ Results
 -------
 
 Every row was met at every crossing, so no block was mended and nothing was added to signoff/pending.
-The table below was printed by ``python3 crossings/table.py`` from the logs of one ``make -j6 crossings``
-run of commit 48cd0e8. ``top`` ran on the extracted whole modulator, with the sampler's flops extracted
+The table below was printed by ``python3 crossings/table.py`` from the logs of one ``make -j8 -k crossings steps``
+run of commit 54d65bc. ``top`` ran on the extracted whole modulator, with the sampler's flops extracted
 from the kit's layout, and the block benches on the extracted cells.
 
 .. list-table::
@@ -82,27 +82,27 @@ from the kit's layout, and the block benches on the extracted cells.
      - ff_rchigh_1v98_125
    * - f0 (MHz)
      - 0.787
-     - 1.225
+     - 1.222
      - 1.309
-     - 1.239
+     - 1.237
      - 0.789
-     - 0.742
+     - 0.741
    * - D at u = 0
      - 0.4999
      - 0.4999
-     - 0.4998
+     - 0.4999
      - 0.5000
      - 0.4999
      - 0.5000
    * - D at u = +0.5
-     - 0.7500
-     - 0.7492
-     - 0.7501
      - 0.7499
      - 0.7493
+     - 0.7500
+     - 0.7498
+     - 0.7494
      - 0.7490
    * - D at u = -0.5
-     - 0.2500
+     - 0.2501
      - 0.2507
      - 0.2498
      - 0.2501
@@ -110,18 +110,18 @@ from the kit's layout, and the block benches on the extracted cells.
      - 0.2510
    * - f/f0 at u = +0.5
      - 0.750
-     - 0.751
+     - 0.752
      - 0.750
      - 0.750
      - 0.751
      - 0.752
    * - power (mW)
      - 0.385
-     - 0.931
+     - 0.932
      - 0.581
      - 0.928
      - 0.528
-     - 0.796
+     - 0.797
    * - op-amp 1 gain (dB)
      - 73.6
      - 64.0
@@ -217,13 +217,13 @@ from the kit's layout, and the block benches on the extracted cells.
 The crossings move the figures that sign-off does not already bound at their worst in these ways:
 
 - The CMFB phase margins are lowest with slow devices and low RC, 55.7 deg at ss_rclow_1v62_125
-  against 60.4 deg at the worst sign-off corner (ff_1v98_125 in the CI run of 48cd0e8). Which pole
+  against 60.4 deg at the worst sign-off corner (ff_1v98_125 in the CI run of 54d65bc). Which pole
   moves most there was not traced.
 - The bias current is highest at ss_rclow_1v62_125 as well, 13.12 uA of the 15 uA allowed, because the
   beta multiplier's current rises as its resistor falls.
 - The first op-amp's gain is lowest with fast devices, 63.6 dB at ff_rchigh_1v98_125. The binding gain
-  row holds at ss_1v62_125 only, where it read 71.6 dB in the CI run of 48cd0e8.
+  row holds at ss_1v62_125 only, where it read 71.6 dB in the CI run of 54d65bc.
 - The tail headroom is smallest at ss_rclow_1v62_125, 89 mV, where the bias current is highest.
-- f0 stays within 0.742 to 1.309 MHz, inside the 0.6 to 1.5 MHz of the five sign-off corners.
+- f0 stays within 0.741 to 1.309 MHz, inside the 0.6 to 1.5 MHz of the five sign-off corners.
 - The start-up time is longest at the sign-off corner ss_1v62_m40 (18.9 us against the 20 us bound),
   and next longest at ff_rchigh_1v98_m40 (18.6 us).

@@ -175,7 +175,7 @@ absolute spread of R4 C2 and tau.
 .. image:: transfer.png
 
 The sweep above is the run of ``make transfer`` at tt_1v80_27 on the extracted whole modulator
-(doc/transfer.rst has its table and run). D stays within 0.00068 of (1 + u)/2 and f/f0 within 0.002 of
+(doc/transfer.rst has its table and run). D stays within 0.00073 of (1 + u)/2 and f/f0 within 0.002 of
 1 - u^2 from u = -0.8 to +0.8.
 
 Start-up
@@ -367,12 +367,12 @@ Area
 ----
 
 The drawn cells' areas and wiring capacitances are in the table "Drawn cells" above, from the same CI
-run, in which rc2's MIM array was four columns wide. With its array five columns wide, rc2's drawn
-layout is 157.05 um x 163.71 um, 25 711 um². The drawn whole modulator is 182.77 um x 446.48 um,
-81 603 um², as its layout script prints it for the drawn layout, of which its placed cells take
-67 552 um² and its wiring and spacing 17.2 %. The budget was about 75 000 um² with about 15 % for
-wiring. rc1 and rc2 fill one column, but the bias and the comparator, side by side in the top row, are
-about 20 um wider than that column and set the width of the side channels. The sampler and
+run. The drawn whole modulator is 182.77 um x 438.68 um, 80 178 um², as its layout script prints it
+for the drawn layout, of which the union of its placed cells' boxes takes 67 352 um² and its wiring
+and spacing 16.0 %. The budget was about 75 000 um² with about 15 % for wiring. The DAC switches sit in
+the comparator's empty north-west corner, so the top row is no taller than the bias. The column is as
+wide as rc1, rc2 and the op-amp with their side channels, and the top row is as wide as the column.
+doc/failures/adsm_area.rst gives the three floorplans and why the rest lies in the leaves. The sampler and
 decimator take 2891 standard cells of sky130_fd_sc_hd, fill and taps not counted, in the ``flow``
 bench's routed block.
 

@@ -332,7 +332,7 @@ covered by the run named.
        router closes in four passes in place of eighteen. The whole-loop decks solve with KLU on one
        thread, which ran the mismatch deck on the extracted whole in 27 s of processor time against
        41 s with the default sparse solver. .ci/run prints every bench's processor time.
-     - processor time printed by .ci/run, 79.1 minutes in the CI run of 48cd0e8
+     - processor time printed by .ci/run, 65.4 minutes in the CI run of 54d65bc
    * - 28
      - The step check (no figure moves by more than a tenth of its margin when the maximum step is
        divided by four) cannot judge the start-up row, whose figure moves in whole periods of about
@@ -340,7 +340,10 @@ covered by the run named.
      - low
      - ``top`` also prints ``startup_crossing_us``, the time at which the per-period error of D and f
        crosses its bound, interpolated on a log scale between whole periods. ``make steps`` compares
-       it in place of the row's period-boundary figure.
+       it in place of the row's period-boundary figure. On the third floorplan it caught the
+       crossing at tt_1v80_27 moving 1.2 us at a quarter of the 1 ns step, from a numerical scatter
+       of the per-period duty, and ``top`` now sets trtol=1, after which it moved 0.006 us
+       (doc/failures/top_startup_step_scatter.rst).
      - ``make steps``; tests ``test_settling_crossing_*``
    * - 29
      - A ring of full dummy MIM units would take rc1 from 10 to 28 positions and rc2 from 20 to 42,

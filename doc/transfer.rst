@@ -38,10 +38,12 @@ writes build/transfer/table.csv. The target fails if any point failed.
 Results
 -------
 
-The table was printed by ``make -j8 transfer`` on commit 48cd0e8 at tt_1v80_27, with one ngspice
-thread a point, and the plots were written by ``make plots`` from the same runs. Every point settled and
-oscillated, and no integrator clipped. A point took 70 to 145 s of wall time, beside the crossings and
-step runs.
+The table was printed by ``make -j8 transfer`` at tt_1v80_27 on the extracted whole of the third
+floorplan, with one ngspice thread a point, and the plots were written by ``make plots`` from the same
+runs. The runs were made just before commit c17fa9c, from the GDS and decks of that commit: its
+other changes are to benches/top.sp, which the sweep does not use, and a tidier layout/adsm.py whose
+GDS is identical by an XOR of every layer. Every point settled and oscillated, and no integrator
+clipped. A point took 63 to 153 s of wall time, beside the crossings and step runs.
 
 .. list-table::
    :header-rows: 1
@@ -53,110 +55,110 @@ step runs.
      - f/f0
      - 1 - u^2
    * - -0.8
-     - 0.10068
-     - +0.00068
-     - 0.3583
+     - 0.10070
+     - +0.00070
+     - 0.3584
      - 0.362
      - 0.36
    * - -0.7
      - 0.15060
      - +0.00060
-     - 0.5060
-     - 0.511
+     - 0.5070
+     - 0.512
      - 0.51
    * - -0.6
-     - 0.20052
-     - +0.00052
-     - 0.6350
-     - 0.642
+     - 0.20058
+     - +0.00058
+     - 0.6344
+     - 0.641
      - 0.64
    * - -0.5
-     - 0.25042
-     - +0.00042
-     - 0.7439
-     - 0.752
+     - 0.25045
+     - +0.00045
+     - 0.7433
+     - 0.751
      - 0.75
    * - -0.4
-     - 0.30030
-     - +0.00030
-     - 0.8312
+     - 0.30032
+     - +0.00032
+     - 0.8318
      - 0.840
      - 0.84
    * - -0.3
-     - 0.35027
-     - +0.00027
-     - 0.9011
-     - 0.911
+     - 0.35028
+     - +0.00028
+     - 0.9012
+     - 0.910
      - 0.91
    * - -0.2
-     - 0.40013
-     - +0.00013
-     - 0.9493
+     - 0.40016
+     - +0.00016
+     - 0.9504
      - 0.960
      - 0.96
    * - -0.1
-     - 0.45010
-     - +0.00010
-     - 0.9797
+     - 0.45002
+     - +0.00002
+     - 0.9805
      - 0.990
      - 0.99
    * - 0.0
-     - 0.50006
-     - +0.00006
-     - 0.9893
+     - 0.49998
+     - -0.00002
+     - 0.9902
      - 1.000
      - 1.00
    * - +0.1
-     - 0.54984
-     - -0.00016
-     - 0.9795
-     - 0.990
+     - 0.54986
+     - -0.00014
+     - 0.9793
+     - 0.989
      - 0.99
    * - +0.2
-     - 0.59978
-     - -0.00022
-     - 0.9504
-     - 0.961
+     - 0.59988
+     - -0.00012
+     - 0.9509
+     - 0.960
      - 0.96
    * - +0.3
-     - 0.64968
-     - -0.00032
-     - 0.9000
-     - 0.910
+     - 0.64970
+     - -0.00030
+     - 0.9019
+     - 0.911
      - 0.91
    * - +0.4
      - 0.69962
      - -0.00038
-     - 0.8332
-     - 0.842
+     - 0.8320
+     - 0.840
      - 0.84
    * - +0.5
-     - 0.74945
-     - -0.00055
-     - 0.7431
+     - 0.74960
+     - -0.00040
+     - 0.7435
      - 0.751
      - 0.75
    * - +0.6
-     - 0.79948
-     - -0.00052
-     - 0.6346
-     - 0.641
+     - 0.79939
+     - -0.00061
+     - 0.6338
+     - 0.640
      - 0.64
    * - +0.7
-     - 0.84932
-     - -0.00068
-     - 0.5067
-     - 0.512
+     - 0.84935
+     - -0.00065
+     - 0.5060
+     - 0.511
      - 0.51
    * - +0.8
-     - 0.89932
-     - -0.00068
-     - 0.3583
+     - 0.89927
+     - -0.00073
+     - 0.3582
      - 0.362
      - 0.36
 
-D follows (1 + u)/2 within 0.00068 over the whole range. The difference is mostly a gain error, and
-the slope of D against u fitted over the sweep is 0.4991 in place of 0.5, with an offset of 0.00003.
+D follows (1 + u)/2 within 0.00073 over the whole range. The difference is mostly a gain error, and
+the slope of D against u fitted over the sweep is 0.4991 in place of 0.5, with an offset of -0.00001.
 The bench's 1 kOhm source resistance in series with R1 and the DAC switches' on-resistance in series
 with R2 each weaken their path by a share of this size. Which of them dominates was not traced. f/f0
 lies within 0.002 of 1 - u^2 at every point.
@@ -185,6 +187,6 @@ The first op-amp's differential loop gain in its integrator, from the extracted 
 is measured by the Middlebrook double injection of benches/loop_gain.spice. The ``bode1`` bench
 includes benches/loop1.sp unchanged and only writes the loop gain to a file, so it prints the same
 figures as ``loop1``. The loop crosses 0 dB at 26.5 MHz with a phase margin of 67.0 deg, the
-``pm_deg`` that the bench printed there in the ``make plots`` run of commit 48cd0e8. The loop gain rises up to the op-amp's dominant pole near 5 kHz
+``pm_deg`` that the bench printed there in the ``make plots`` run made just before commit c17fa9c (the op-amp's layout is unchanged since 48cd0e8; the run printed 67.011 deg). The loop gain rises up to the op-amp's dominant pole near 5 kHz
 because the feedback through C1 vanishes towards DC, and it stays flat up to the corner of C1 with R1
 and R2 in parallel, near 200 kHz.

@@ -16,10 +16,13 @@ not the cause, since the same circuit converged at the finer step. ngspice's def
 truncation-error tolerance (trtol 7) lets the step grow on the integrators' slow ramps, and the
 comparator's threshold crossings are timed from those ramps.
 
-Fix. ``top`` sets ``.options trtol=1`` and keeps its 1 ns maximum step, which also keeps ``make sim``
-short. On the same extraction the crossing then read 13.404 us at 1 ns against 13.398 us at 0.25 ns
-at tt_1v80_27, and 17.852 against 17.836 us at ss_1v62_m40. f0 moved 0.0004 MHz. A run of ``top``
-at tt_1v80_27 took 156 s of processor time. A 0.5 ns step with the default tolerance was also tried. Its crossing read 13.395 us at tt_1v80_27
-and 17.823 us at ss_1v62_m40, but the run at ss_1v62_m40 took 249 s of processor time, which is over
-the 3 minutes that ``make sim`` may take a corner.
-The ``make steps`` table in the README is from the runs with the option set.
+Fix. ``top`` sets ``.options trtol=1``. On the same extraction the crossing then read 13.404 us at
+1 ns against 13.398 us at 0.25 ns at tt_1v80_27, and 17.852 against 17.836 us at ss_1v62_m40, and f0
+moved 0.0004 MHz. With that tolerance, however, ``make sim`` took 187 s at ff_1v98_m40, over its 3
+minutes a corner, so the maximum step was tried at 2 ns with the option set, and kept: there the
+crossing read 13.380 us against 13.378 us at 0.5 ns at
+tt_1v80_27 and 17.855 against 17.830 us at ss_1v62_m40, f0 moved 0.0006 MHz, and a run at
+ff_1v98_m40 took 134 s of wall time beside four others. A 0.5 ns step with the default tolerance was
+also tried. Its crossing read 13.395 us at tt_1v80_27 and 17.823 us at ss_1v62_m40, but the run at
+ss_1v62_m40 took 249 s of processor time. The ``make steps`` table in the README is from the runs at
+2 ns and 0.5 ns with the option set.

@@ -47,8 +47,8 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 ## Results
 
 The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
-(`.ci/run` with an empty HOME on a clean clone of commit 48cd0e8), in build/signoff/NAME/. It ended
-SIGNOFF PASS on all eight configurations in 14 min 7 s of wall time, with signoff's table reading all
+(`.ci/run` with an empty HOME on a clean clone of commit 54d65bc), in build/signoff/NAME/. It ended
+SIGNOFF PASS on all eight configurations in 11 min 41 s of wall time, with signoff's table reading all
 36 judged rows of signoff/drawnasync.toml as met on extractions and no run log holding "Transient op".
 Every transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
@@ -58,12 +58,12 @@ doc/datasheet.rst has every row with its min, typical and max.
 
 | figure | limit | result | corners | bench, source |
 |---|---|---|---|---|
-| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.986 MHz at tt; 0.743 (ss_1v62_125) to 1.316 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
-| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7500 | all five | `top`, whole extracted |
-| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2500 to 0.2508 (ff_1v98_125) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000088 (ss_1v62_m40) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0063 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
-| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 10.2 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
+| zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.984 MHz at tt; 0.742 (ss_1v62_125) to 1.316 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
+| duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7499 | all five | `top`, whole extracted |
+| duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2501 to 0.2509 (ff_1v98_125) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000098 (ss_1v62_m40) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0071 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
+| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 10.3 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
 | analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, whole extracted |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 71.6 dB (72.1 dB in signoff/opamp.toml) | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 19.6 MHz | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
@@ -75,8 +75,8 @@ doc/datasheet.rst has every row with its min, typical and max.
 | comparator delay at 0.5 V/us | 1 to 40 ns | 4.9 to 12.3 ns (ss_1v62_m40) | all five | `comparator`, extracted |
 | DAC switch on-resistance | at most 2 kOhm | 1.38 kOhm (ss_1v62_m40) | all five | `comparator`, extracted |
 | f(u = 0.5)/f0 (stretch) | 0.65 to 0.85 | 0.750 to 0.752 | all five | `top`, whole extracted |
-| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.00098 (ss_1v62_125, 4 periods), 0.00005 (ff_1v98_m40, 7 periods) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
-| model f0 against the transistors' | at most 5 % | 0.73 % at tt, 0.07 to 0.64 % elsewhere | all five | `model`, fitted at the corner on the extracted cells |
+| clocked sampler, \|D(q2) - D(y)\| | at most 0.01 | 0.000034 (ss_1v62_125, 4 periods), 0.000033 (ff_1v98_m40, 7 periods) | ss_1v62_125, ff_1v98_m40 | `sampler`, whole extracted |
+| model f0 against the transistors' | at most 5 % | 0.73 % at tt, 0.11 to 0.69 % elsewhere | all five | `model`, fitted at the corner on the extracted cells |
 | model f0 | 0.6 to 1.5 MHz | 0.745 (ss_1v62_125) to 1.309 (ff_1v98_m40) MHz | all five | `model` |
 | in-band SNDR, -6 dBFS 1 kHz, model | at least 46 dB (stretch 54 dB) | 61.32 dB (ss_1v62_m40), 61.26 dB (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `model`, with the sampler and the decimator's model |
 | decimator words differing from the model's | 0 | 0 of 40 | tt_1v80_27 | `decimator`, RTL in Icarus |
@@ -85,11 +85,11 @@ doc/datasheet.rst has every row with its min, typical and max.
 | setup and hold slack, fast corner (ff_n40C_1v95, 5 % derate) | at least 0 ns | 0.733 ns, 0.256 ns | flow corners | `flow`, routed |
 | routed DRC violations | 0 | 0 (2891 cells) | | `flow`, routed |
 | drawn cells' DRC, LVS and own row | 0 errors, match | 0 errors in KLayout and Magic, LVS matched, rows met | tt_1v80_27 (op-amp: ss_1v62_125) | signoff/opamp.toml, rc1.toml, rc2.toml, comparator.toml, dac_switch.toml, bias.toml |
-| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.994 MHz | tt_1v80_27 | signoff/adsm.toml |
+| whole modulator's DRC, LVS, LEF and f0 | 0 errors, match, 0.6 to 1.5 MHz | 0 errors in KLayout and Magic, LVS matched, LEF checked, 0.987 MHz | tt_1v80_27 | signoff/adsm.toml |
 
 The model's SNDR at the ff corners, which no row judges, is 59.6 to 59.7 dB, because f0 is higher there.
 `make transfer` (outside CI) swept u from -0.8 to +0.8 at tt_1v80_27 on the extracted whole of
-48cd0e8. D stayed within 0.00068 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
+c17fa9c's layout. D stayed within 0.00073 of (1 + u)/2 and f/f0 within 0.002 of 1 - u^2 (doc/transfer.rst),
 and `make plots` made the transfer, limit-cycle and loop-gain plots from those runs.
 
 The `top`, `mismatch`, `sampler` and `zero_input` benches and the transfer sweep start the modulator as
@@ -144,33 +144,36 @@ fingered devices do not behave exactly as the single wide devices of the schemat
 from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again (8.2 uA at tt).
 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
-and passives (`make crossings`) on the extracted cells and whole of 48cd0e8. Every row was met there,
+and passives (`make crossings`) on the extracted cells and whole of 54d65bc. Every row was met there,
 as recorded in doc/crossings.rst.
 
 Each whole-loop bench's step was checked by `make steps` at tt_1v80_27 and ss_1v62_m40, at its maximum
-step and at a quarter of it, on the extracted whole of 48cd0e8 (the mismatch bench without mismatch).
+step and at a quarter of it, on the extracted whole of 54d65bc (the mismatch bench without mismatch).
 No judged figure moved by more than a tenth of its margin, the start-up compared through its
 interpolated crossing time. The same check of `top` at 2 ns and 0.5 ns on a834533 moved that crossing
-by 0.173 us at ss_1v62_m40 against a tenth of margin of 0.0997 us, which is why `top` now takes 1 ns.
+by 0.173 us at ss_1v62_m40 against a tenth of margin of 0.0997 us, which is why `top` takes 1 ns. On
+the third floorplan, with ngspice's default truncation-error tolerance, the crossing at tt_1v80_27
+moved 1.2 us at a quarter of the 1 ns step against a tenth of margin of 0.44 us, so `top` now sets
+trtol=1 (doc/failures/top_startup_step_scatter.rst).
 
 | bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |
 |---|---|---|---|---|---|---|---|
-| mismatch | ss_1v62_m40 | duty_error | 0.00023496 | 0.00014484 | 9.01e-05 | 0.00148 | within |
-| mismatch | tt_1v80_27 | duty_error | 6.5865e-05 | 3.5761e-06 | 6.23e-05 | 0.00149 | within |
-| sampler | ss_1v62_m40 | duty_difference | 0.00017354 | 0.00027916 | 0.000106 | 0.000983 | within |
-| sampler | tt_1v80_27 | duty_difference | 0.00053282 | 0.0010768 | 0.000544 | 0.000947 | within |
-| top | ss_1v62_m40 | duty_m05 | 0.25 | 0.25005 | 5e-05 | 0.002 | within |
-| top | ss_1v62_m40 | duty_p05 | 0.74997 | 0.74992 | 5e-05 | 0.002 | within |
-| top | ss_1v62_m40 | duty_zero_error | 8.7666e-05 | 0.00011585 | 2.82e-05 | 0.000291 | within |
-| top | ss_1v62_m40 | f0_mhz | 0.78697 | 0.78679 | 0.00018 | 0.0187 | within |
+| mismatch | ss_1v62_m40 | duty_error | 0.00013487 | 0.00014524 | 1.04e-05 | 0.00149 | within |
+| mismatch | tt_1v80_27 | duty_error | 3.7224e-05 | 7.7681e-05 | 4.05e-05 | 0.0015 | within |
+| sampler | ss_1v62_m40 | duty_difference | 0.00028563 | 0.00071937 | 0.000434 | 0.000971 | within |
+| sampler | tt_1v80_27 | duty_difference | 3.7048e-05 | 0.00057752 | 0.00054 | 0.000996 | within |
+| top | ss_1v62_m40 | duty_m05 | 0.25006 | 0.25006 | 0 | 0.00199 | within |
+| top | ss_1v62_m40 | duty_p05 | 0.74993 | 0.74993 | 0 | 0.00199 | within |
+| top | ss_1v62_m40 | duty_zero_error | 9.7633e-05 | 9.5921e-05 | 1.71e-06 | 0.00029 | within |
+| top | ss_1v62_m40 | f0_mhz | 0.787 | 0.78678 | 0.00022 | 0.0187 | within |
 | top | ss_1v62_m40 | power_mw | 0.38513 | 0.38514 | 1e-05 | 0.221 | within |
-| top | ss_1v62_m40 | startup_crossing_us | 17.854 | 17.852 | 0.002 | 0.106 | within |
-| top | tt_1v80_27 | duty_m05 | 0.25041 | 0.25043 | 2e-05 | 0.00196 | within |
-| top | tt_1v80_27 | duty_p05 | 0.74948 | 0.74947 | 1e-05 | 0.00195 | within |
-| top | tt_1v80_27 | duty_zero_error | 1.1106e-05 | 6.6381e-05 | 5.53e-05 | 0.000299 | within |
-| top | tt_1v80_27 | f0_mhz | 0.98556 | 0.98368 | 0.00188 | 0.0386 | within |
-| top | tt_1v80_27 | power_mw | 0.66492 | 0.66497 | 5e-05 | 0.194 | within |
-| top | tt_1v80_27 | startup_crossing_us | 13.495 | 13.383 | 0.112 | 0.643 | within |
+| top | ss_1v62_m40 | startup_crossing_us | 17.852 | 17.836 | 0.016 | 0.105 | within |
+| top | tt_1v80_27 | duty_m05 | 0.25045 | 0.25045 | 0 | 0.00196 | within |
+| top | tt_1v80_27 | duty_p05 | 0.74949 | 0.74949 | 0 | 0.00195 | within |
+| top | tt_1v80_27 | duty_zero_error | 4.3551e-05 | 4.336e-05 | 1.91e-07 | 0.000296 | within |
+| top | tt_1v80_27 | f0_mhz | 0.98401 | 0.98364 | 0.00037 | 0.0384 | within |
+| top | tt_1v80_27 | power_mw | 0.66497 | 0.66497 | 0 | 0.194 | within |
+| top | tt_1v80_27 | startup_crossing_us | 13.404 | 13.398 | 0.006 | 0.642 | within |
 
 ## Layout
 
@@ -219,14 +222,17 @@ on that net (`python3 -m drawnasync.wiring` on build/signoff/CELL/netlists/CELL.
 | `comparator` | 3257.9 | 174.1 | inp/inn 4.8/4.7 (2.3 %), gp/gn 16.4/15.8 (3.2 %), outa/outb 9.2/8.3 (9.5 %), mir/out 5.0/4.4 (12.8 %), fbp/fbn 7.4/8.1 (7.8 %), y/yb 8.6/8.8 (2.3 %) |
 | `dac_switch` | 121.5 | 33.6 | outp/outn 5.6/5.6 (0.0 %), y/yb 6.4/6.3 (1.2 %) |
 | `bias` | 3118.6 | 264.9 | none differential; its current outputs ibias_op1, ibias_op2 and ibias_cmp (8.2, 5.4 and 7.7 fF) feed diode loads, where the capacitance does not set the current |
-| `adsm` | 81603.1 | 3367.3 | sum1p/sum1n 68.8/71.3 (3.4 %), sum2p/sum2n 77.1/80.0 (3.6 %), out1p/out1n 277.8/269.6 (2.9 %), out2p/out2n 348.3/332.4 (4.5 %), dac1p/dac1n 102.7/106.7 (3.8 %), dac2p/dac2n 65.3/59.6 (8.7 %), y/yb 34.0/36.6 (7.1 %) |
+| `adsm` | 80177.5 | 3357.6 | sum1p/sum1n 68.8/71.3 (3.4 %), sum2p/sum2n 77.1/80.0 (3.6 %), out1p/out1n 277.8/269.6 (2.9 %), out2p/out2n 348.3/332.4 (4.5 %), dac1p/dac1n 102.0/106.1 (3.8 %), dac2p/dac2n 64.6/58.9 (8.8 %), y/yb 34.3/36.1 (4.9 %) |
 
-The whole modulator is 182.77 um x 446.48 um, 81 603 um², as layout/adsm.py prints it for the drawn
-layout. Its placed cells take 67 552 um² and its wiring and spacing 17.2 %, against a budget of about
-75 000 um² with about 15 % for wiring, which signoff/pending lists as unmet. The placed cells alone
-take 90 % of the budget. rc2's MIM array is five columns wide like rc1's, so both fill the column, but
-the bias and the comparator, side by side in the top row, are about 20 um wider than that column and
-set the width of the side channels. The comparator's redrawings left outa/outb 9.5 % apart and
+The whole modulator is 182.77 um x 438.68 um, 80 178 um², as layout/adsm.py prints it for the drawn
+layout. Its placed cells take 67 352 um² (the union of their boxes, since the DAC switches sit mostly
+inside the comparator's) and its wiring and spacing 16.0 %, against a budget of about 75 000 um² with
+about 15 % for wiring, which signoff/pending lists as unmet after three floorplans. The placed cells
+alone take 90 % of the budget. The column is as wide as the leaves (rc1 and rc2 157.05 um, the op-amp
+156.51 um) with its two side channels and the two supply rings, and the top row of the bias and the
+comparator is as wide as the column inside the rings. The rings and channels take about 11 400 um²,
+against the 7 648 um² that the budget leaves over the cells, so what remains is in the leaves
+(doc/failures/adsm_area.rst). The comparator's redrawings left outa/outb 9.5 % apart and
 mir/out and fbp/fbn 8 to 13 %, against 2.6 % at most in the first drawing. The differences of the rc cells' inp/inn and refp/refn are a
 few fF on nets driven from low impedance.
 
@@ -294,96 +300,97 @@ CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs n
 netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
 sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
 
-CI on a clean clone of commit 48cd0e8 with an empty HOME took 847 s on an 8-core machine, all eight
-configurations running at once. signoff/drawnasync.toml took 799 s, and every other configuration
-between 11 and 96 s. The wall time of every bench, from the files that each run left
+CI on a clean clone of commit 54d65bc with an empty HOME took 701 s on an 8-core machine, all eight
+configurations running at once. signoff/drawnasync.toml took 657 s, and every other configuration
+between 10 and 82 s. The wall time of every bench, from the files that each run left
 (`python3 -m drawnasync.walltime`, which .ci/run prints at its end):
 
 | configuration | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|---|
-| adsm | fault adsm_dac_crossed | 1 | 4 | 4 |
-| adsm | mismatch | 1 | 72 | 72 |
-| bias | fault dead_startup | 1 | 36 | 36 |
-| bias | fault latch_source | 1 | 36 | 36 |
-| bias | startup | 1 | 37 | 37 |
-| comparator | comparator | 1 | 48 | 48 |
-| comparator | fault comparator_level | 1 | 40 | 40 |
-| comparator | fault comparator_rf_bridge | 1 | 1 | 1 |
+| adsm | fault adsm_dac_crossed | 1 | 3 | 3 |
+| adsm | mismatch | 1 | 55 | 55 |
+| bias | fault dead_startup | 1 | 29 | 29 |
+| bias | fault latch_source | 1 | 2 | 2 |
+| bias | startup | 1 | 26 | 26 |
+| comparator | comparator | 1 | 43 | 43 |
+| comparator | fault comparator_level | 1 | 34 | 34 |
+| comparator | fault comparator_rf_bridge | 1 | 2 | 2 |
 | dac_switch | comparator | 1 | 49 | 49 |
-| dac_switch | fault dac_gate_swap | 1 | 2 | 2 |
-| drawnasync | comparator | 5 | 56 | 228 |
-| drawnasync | decimator | 1 | 10 | 10 |
-| drawnasync | fault cmfb_polarity | 1 | 10 | 10 |
-| drawnasync | fault comparator_level_model | 1 | 112 | 112 |
-| drawnasync | fault decimator_carry | 1 | 10 | 10 |
-| drawnasync | flow | 1 | 286 | 286 |
-| drawnasync | loop1 | 5 | 3 | 15 |
-| drawnasync | loop2 | 5 | 4 | 15 |
-| drawnasync | mismatch | 60 | 53 | 1609 |
-| drawnasync | model | 5 | 119 | 536 |
-| drawnasync | sampler | 2 | 324 | 507 |
-| drawnasync | startup | 5 | 18 | 87 |
-| drawnasync | top | 5 | 225 | 980 |
+| dac_switch | fault dac_gate_swap | 1 | 1 | 1 |
+| drawnasync | comparator | 5 | 38 | 176 |
+| drawnasync | decimator | 1 | 8 | 8 |
+| drawnasync | fault cmfb_polarity | 1 | 8 | 8 |
+| drawnasync | fault comparator_level_model | 1 | 94 | 94 |
+| drawnasync | fault decimator_carry | 1 | 9 | 9 |
+| drawnasync | flow | 1 | 221 | 221 |
+| drawnasync | loop1 | 5 | 3 | 12 |
+| drawnasync | loop2 | 5 | 3 | 13 |
+| drawnasync | mismatch | 60 | 50 | 1345 |
+| drawnasync | model | 5 | 95 | 439 |
+| drawnasync | sampler | 2 | 258 | 412 |
+| drawnasync | startup | 5 | 15 | 75 |
+| drawnasync | top | 5 | 185 | 830 |
 | opamp | fault miller_via | 1 | 3 | 3 |
-| opamp | loop1 | 1 | 16 | 16 |
+| opamp | loop1 | 1 | 4 | 4 |
 | rc1 | fault missing_unit | 1 | 2 | 2 |
-| rc1 | rc1 | 1 | 9 | 9 |
-| rc2 | rc2 | 1 | 9 | 9 |
+| rc1 | rc1 | 1 | 7 | 7 |
+| rc2 | rc2 | 1 | 8 | 8 |
 
-The run took 79.1 minutes of processor time (`times` at the end of .ci/run: 77 min 48 s user and
-1 min 20 s system), within the budget of 150 minutes and the aim of 100, with nothing else running on
-the machine. The CI run of 90403e7, with one low-priority layout run beside it, took 72.7 minutes, and
-that of 9efac4f 193.6 minutes, with `make steps` beside it at low priority. A mismatch sample took 84 s
-there and 25 s here. KLU accounts for about a third of that (27 against 41 s alone on one extraction),
+The run took 65.4 minutes of processor time (`times` at the end of .ci/run: 64 min 20 s user and
+1 min 3 s system), within the budget of 150 minutes and the aim of 100, with nothing else running on
+the machine. The CI run of 48cd0e8 took 79.1 minutes, that of 90403e7, with one low-priority layout
+run beside it, 72.7 minutes, and that of 9efac4f 193.6 minutes, with `make steps` beside it at low
+priority. A mismatch sample took 84 s there and 22 s here. KLU accounts for about a third of that (27 against 41 s alone on one extraction),
 and the rest was not traced, though the runs beside that CI are the likely cause. .ci/run samples the
 user and system time of every process that works in a folder under build/signoff (`python3 -m
 drawnasync.cputime`), which gives each bench's share:
 
 | configuration | bench or check | processor time (s) |
 |---|---|---|
-| adsm | mismatch | 36 |
-| adsm | drc | 11 |
+| adsm | mismatch | 29 |
+| adsm | drc | 10 |
 | adsm | cells | 3 |
 | adsm | fault adsm_dac_crossed | 2 |
-| bias | fault dead_startup | 20 |
-| bias | startup | 19 |
-| bias | drc | 6 |
+| bias | startup | 18 |
+| bias | fault dead_startup | 16 |
+| bias | drc | 5 |
 | bias | cells | 0 |
 | bias | fault latch_source | 0 |
-| comparator | comparator | 28 |
-| comparator | fault comparator_level | 26 |
-| comparator | drc | 6 |
-| comparator | cells | 1 |
+| comparator | comparator | 24 |
+| comparator | fault comparator_level | 22 |
+| comparator | drc | 4 |
 | comparator | fault comparator_rf_bridge | 0 |
-| dac_switch | comparator | 27 |
-| dac_switch | drc | 6 |
-| dac_switch | cells | 1 |
+| comparator | cells | 0 |
+| dac_switch | comparator | 25 |
+| dac_switch | drc | 4 |
+| dac_switch | cells | 0 |
 | dac_switch | fault dac_gate_swap | 0 |
-| drawnasync | mismatch | 1502 |
-| drawnasync | top | 845 |
-| drawnasync | flow | 578 |
-| drawnasync | model | 485 |
-| drawnasync | sampler | 477 |
-| drawnasync | comparator | 206 |
-| drawnasync | fault comparator_level_model | 105 |
-| drawnasync | startup | 85 |
-| drawnasync | loop2 | 14 |
-| drawnasync | loop1 | 13 |
-| drawnasync | fault cmfb_polarity | 10 |
-| drawnasync | fault decimator_carry | 10 |
-| drawnasync | decimator | 9 |
+| drawnasync | mismatch | 1263 |
+| drawnasync | top | 712 |
+| drawnasync | flow | 444 |
+| drawnasync | sampler | 389 |
+| drawnasync | model | 386 |
+| drawnasync | comparator | 168 |
+| drawnasync | fault comparator_level_model | 88 |
+| drawnasync | startup | 74 |
+| drawnasync | loop1 | 11 |
+| drawnasync | loop2 | 11 |
+| drawnasync | fault cmfb_polarity | 8 |
+| drawnasync | fault decimator_carry | 7 |
+| drawnasync | decimator | 7 |
 | drawnasync | cells | 3 |
-| opamp | drc | 7 |
+| opamp | drc | 6 |
 | opamp | loop1 | 2 |
 | opamp | cells | 1 |
 | opamp | fault miller_via | 1 |
-| rc1 | drc | 6 |
+| rc1 | drc | 4 |
 | rc1 | cells | 0 |
 | rc1 | fault missing_unit | 0 |
+| rc1 | rc1 | 0 |
 | rc2 | drc | 5 |
 | rc2 | cells | 0 |
 | rc2 | rc2 | 0 |
-| all | | 4555 |
+| all | | 3757 |
 
 `mismatch` takes 33 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
 4 ns maximum step. `top` at its 1 ns step, the flow, the model and the clocked `sampler` window follow.
