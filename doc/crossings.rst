@@ -66,7 +66,7 @@ Results
 
 Every row was met at every crossing, so no block was mended and nothing was added to signoff/pending.
 The table below was printed by ``python3 crossings/table.py`` from the logs of one ``make -j8 -k crossings steps``
-run of commit 54d65bc. ``top`` ran on the extracted whole modulator, with the sampler's flops extracted
+run of commit 0291572. ``top`` ran on the extracted whole modulator, with the sampler's flops extracted
 from the kit's layout, and the block benches on the extracted cells.
 
 .. list-table::
@@ -112,7 +112,7 @@ from the kit's layout, and the block benches on the extracted cells.
      - 0.750
      - 0.752
      - 0.750
-     - 0.750
+     - 0.751
      - 0.751
      - 0.752
    * - power (mW)
@@ -217,12 +217,12 @@ from the kit's layout, and the block benches on the extracted cells.
 The crossings move the figures that sign-off does not already bound at their worst in these ways:
 
 - The CMFB phase margins are lowest with slow devices and low RC, 55.7 deg at ss_rclow_1v62_125
-  against 60.4 deg at the worst sign-off corner (ff_1v98_125 in the CI run of 54d65bc). Which pole
+  against 60.4 deg at the worst sign-off corner (ff_1v98_125 in the CI run of 0291572). Which pole
   moves most there was not traced.
 - The bias current is highest at ss_rclow_1v62_125 as well, 13.12 uA of the 15 uA allowed, because the
   beta multiplier's current rises as its resistor falls.
 - The first op-amp's gain is lowest with fast devices, 63.6 dB at ff_rchigh_1v98_125. The binding gain
-  row holds at ss_1v62_125 only, where it read 71.6 dB in the CI run of 54d65bc.
+  row holds at ss_1v62_125 only, where it read 71.6 dB in the CI run of 0291572.
 - The tail headroom is smallest at ss_rclow_1v62_125, 89 mV, where the bias current is highest.
 - f0 stays within 0.741 to 1.309 MHz, inside the 0.6 to 1.5 MHz of the five sign-off corners.
 - The start-up time is longest at the sign-off corner ss_1v62_m40 (18.9 us against the 20 us bound),

@@ -313,8 +313,8 @@ covered by the run named.
        bd2582c took 1295 s in CI (362,526 time points), half of CI's 216 minutes of processor time.
      - medium
      - ``top``, ``mismatch``, ``zero_input`` and the transfer sweep hold the clock low with the flop as
-       load, at a 2 ns maximum step (1 ns for ``top``, whose start-up row needs it, and 4 ns for
-       ``mismatch``, which reads D alone). The ``sampler`` bench clocks the two flops on transistors for
+       load, at a 2 ns maximum step (4 ns for ``mismatch``, which reads D alone; ``top``, whose
+       start-up row needs it, also tightens ngspice's truncation-error tolerance). The ``sampler`` bench clocks the two flops on transistors for
        6.5 us after the start-up bound, and row ``sampler_duty`` bounds \|D(q2) - D(y)\| at 0.01
        over the same whole periods, at ss_1v62_125 and ff_1v98_m40.
      - ``sampler`` bench; ``make steps``
@@ -332,7 +332,7 @@ covered by the run named.
        router closes in four passes in place of eighteen. The whole-loop decks solve with KLU on one
        thread, which ran the mismatch deck on the extracted whole in 27 s of processor time against
        41 s with the default sparse solver. .ci/run prints every bench's processor time.
-     - processor time printed by .ci/run, 65.4 minutes in the CI run of 54d65bc
+     - processor time printed by .ci/run, 70.2 minutes in the CI run of 0291572
    * - 28
      - The step check (no figure moves by more than a tenth of its margin when the maximum step is
        divided by four) cannot judge the start-up row, whose figure moves in whole periods of about
@@ -342,7 +342,8 @@ covered by the run named.
        crosses its bound, interpolated on a log scale between whole periods. ``make steps`` compares
        it in place of the row's period-boundary figure. On the third floorplan it caught the
        crossing at tt_1v80_27 moving 1.2 us at a quarter of the 1 ns step, from a numerical scatter
-       of the per-period duty, and ``top`` now sets trtol=1, after which it moved 0.006 us
+       of the per-period duty, and ``top`` now sets trtol=1 and takes 2 ns, where it moved 0.002 us
+       there and 0.025 us at ss_1v62_m40 against a quarter of the step
        (doc/failures/top_startup_step_scatter.rst).
      - ``make steps``; tests ``test_settling_crossing_*``
    * - 29

@@ -47,8 +47,8 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 ## Results
 
 The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
-(`.ci/run` with an empty HOME on a clean clone of commit 54d65bc), in build/signoff/NAME/. It ended
-SIGNOFF PASS on all eight configurations in 11 min 41 s of wall time, with signoff's table reading all
+(`.ci/run` with an empty HOME on a clean clone of commit 0291572), in build/signoff/NAME/. It ended
+SIGNOFF PASS on all eight configurations in 12 min 41 s of wall time, with signoff's table reading all
 36 judged rows of signoff/drawnasync.toml as met on extractions and no run log holding "Transient op".
 Every transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
@@ -61,7 +61,7 @@ doc/datasheet.rst has every row with its min, typical and max.
 | zero-input limit-cycle frequency f0 | 0.6 to 1.5 MHz | 0.984 MHz at tt; 0.742 (ss_1v62_125) to 1.316 (ff_1v98_m40) MHz | all five | `top`, whole extracted |
 | duty cycle at u = +0.5 | 0.73 to 0.77 | 0.7491 (ff_1v98_125) to 0.7499 | all five | `top`, whole extracted |
 | duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2501 to 0.2509 (ff_1v98_125) | all five | `top`, whole extracted |
-| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000098 (ss_1v62_m40) | all five | `top`, whole extracted |
+| zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000096 (ss_1v62_m40) | all five | `top`, whole extracted |
 | zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0071 (ss_1v62_125) | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
 | start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 10.3 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
 | analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, whole extracted |
@@ -105,11 +105,12 @@ cell at each corner, so their figures follow the 5.5 to 13.2 uA that it delivers
 
 Every whole-loop bench holds the sampler's clock low, with the flop as load, because a running 200 MHz
 clock sets the time step of the whole run (1295 s for `top` at tt_1v80_27 in CI with the clock, 362,526
-time points). Their maximum step is 2 ns, 1 ns for `top` and 4 ns for `mismatch`, which reads D
-alone. At 4 ns the extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns,
-while D over the mismatch window moved by at most 2.6e-4 (tt_1v80_27). `top` takes 1 ns because its
-start-up row has only 1 us of margin at ss_1v62_m40, where the interpolated start-up moved 0.17 us
-from 2 ns to 0.5 ns, more than a tenth of that margin. The whole-loop decks solve with KLU on one
+time points). Their maximum step is 2 ns, and 4 ns for `mismatch`, which reads D alone. At 4 ns the
+extracted whole's start-up read 19.9 us at tt_1v80_27 against 13.7 us at 1 ns, while D over the
+mismatch window moved by at most 2.6e-4 (tt_1v80_27). `top` also sets ngspice's truncation-error
+tolerance trtol to 1 in place of 7, because its start-up row has only 1 us of margin at ss_1v62_m40.
+With the default tolerance the interpolated start-up moved 0.17 us there from 2 ns to 0.5 ns, more
+than a tenth of that margin, and 1.2 us at tt_1v80_27 from 1 ns to 0.25 ns on the third floorplan. The whole-loop decks solve with KLU on one
 thread (`.options klu` in their shared harness, benches/modulator.spice). On the extracted whole of 66c6fdd at tt_1v80_27 it ran the mismatch deck in
 27 s of processor time against 41 s with ngspice's default sparse solver, and moved no figure of `top`
 by more than its step check allows (D at +0.5 by 1.4e-4). The block benches keep the default solver,
@@ -144,17 +145,16 @@ fingered devices do not behave exactly as the single wide devices of the schemat
 from 44 to 42.5 um, which centres the drawn cell's 5.5 to 13.2 uA in its window again (8.2 uA at tt).
 
 The shortest bench of each block and `top` were run at six crossings of process, supply, temperature
-and passives (`make crossings`) on the extracted cells and whole of 54d65bc. Every row was met there,
+and passives (`make crossings`) on the extracted cells and whole of 0291572. Every row was met there,
 as recorded in doc/crossings.rst.
 
 Each whole-loop bench's step was checked by `make steps` at tt_1v80_27 and ss_1v62_m40, at its maximum
-step and at a quarter of it, on the extracted whole of 54d65bc (the mismatch bench without mismatch).
+step and at a quarter of it, on the extracted whole of 0291572 (the mismatch bench without mismatch).
 No judged figure moved by more than a tenth of its margin, the start-up compared through its
-interpolated crossing time. The same check of `top` at 2 ns and 0.5 ns on a834533 moved that crossing
-by 0.173 us at ss_1v62_m40 against a tenth of margin of 0.0997 us, which is why `top` takes 1 ns. On
-the third floorplan, with ngspice's default truncation-error tolerance, the crossing at tt_1v80_27
-moved 1.2 us at a quarter of the 1 ns step against a tenth of margin of 0.44 us, so `top` now sets
-trtol=1 (doc/failures/top_startup_step_scatter.rst).
+interpolated crossing time. With ngspice's default truncation-error tolerance, the same check of `top`
+at 2 ns and 0.5 ns on a834533 moved that crossing by 0.173 us at ss_1v62_m40 against a tenth of margin
+of 0.0997 us, and on the third floorplan the crossing at tt_1v80_27 moved 1.2 us from 1 ns to 0.25 ns
+against 0.44 us. `top` now sets trtol=1 and takes 2 ns again (doc/failures/top_startup_step_scatter.rst).
 
 | bench | corner | figure | maximum step | a quarter of it | move | tenth of margin | |
 |---|---|---|---|---|---|---|---|
@@ -162,18 +162,18 @@ trtol=1 (doc/failures/top_startup_step_scatter.rst).
 | mismatch | tt_1v80_27 | duty_error | 3.7224e-05 | 7.7681e-05 | 4.05e-05 | 0.0015 | within |
 | sampler | ss_1v62_m40 | duty_difference | 0.00028563 | 0.00071937 | 0.000434 | 0.000971 | within |
 | sampler | tt_1v80_27 | duty_difference | 3.7048e-05 | 0.00057752 | 0.00054 | 0.000996 | within |
-| top | ss_1v62_m40 | duty_m05 | 0.25006 | 0.25006 | 0 | 0.00199 | within |
+| top | ss_1v62_m40 | duty_m05 | 0.25007 | 0.25006 | 1e-05 | 0.00199 | within |
 | top | ss_1v62_m40 | duty_p05 | 0.74993 | 0.74993 | 0 | 0.00199 | within |
-| top | ss_1v62_m40 | duty_zero_error | 9.7633e-05 | 9.5921e-05 | 1.71e-06 | 0.00029 | within |
-| top | ss_1v62_m40 | f0_mhz | 0.787 | 0.78678 | 0.00022 | 0.0187 | within |
-| top | ss_1v62_m40 | power_mw | 0.38513 | 0.38514 | 1e-05 | 0.221 | within |
-| top | ss_1v62_m40 | startup_crossing_us | 17.852 | 17.836 | 0.016 | 0.105 | within |
-| top | tt_1v80_27 | duty_m05 | 0.25045 | 0.25045 | 0 | 0.00196 | within |
+| top | ss_1v62_m40 | duty_zero_error | 9.6114e-05 | 9.7322e-05 | 1.21e-06 | 0.00029 | within |
+| top | ss_1v62_m40 | f0_mhz | 0.78747 | 0.78685 | 0.00062 | 0.0187 | within |
+| top | ss_1v62_m40 | power_mw | 0.38512 | 0.38514 | 2e-05 | 0.221 | within |
+| top | ss_1v62_m40 | startup_crossing_us | 17.855 | 17.83 | 0.025 | 0.106 | within |
+| top | tt_1v80_27 | duty_m05 | 0.25044 | 0.25045 | 1e-05 | 0.00196 | within |
 | top | tt_1v80_27 | duty_p05 | 0.74949 | 0.74949 | 0 | 0.00195 | within |
-| top | tt_1v80_27 | duty_zero_error | 4.3551e-05 | 4.336e-05 | 1.91e-07 | 0.000296 | within |
-| top | tt_1v80_27 | f0_mhz | 0.98401 | 0.98364 | 0.00037 | 0.0384 | within |
+| top | tt_1v80_27 | duty_zero_error | 3.7339e-05 | 4.3928e-05 | 6.59e-06 | 0.000296 | within |
+| top | tt_1v80_27 | f0_mhz | 0.98424 | 0.98373 | 0.00051 | 0.0384 | within |
 | top | tt_1v80_27 | power_mw | 0.66497 | 0.66497 | 0 | 0.194 | within |
-| top | tt_1v80_27 | startup_crossing_us | 13.404 | 13.398 | 0.006 | 0.642 | within |
+| top | tt_1v80_27 | startup_crossing_us | 13.38 | 13.378 | 0.002 | 0.642 | within |
 
 ## Layout
 
@@ -241,7 +241,7 @@ few fF on nets driven from low impedance.
 | command | what it does |
 |---|---|
 | `make test` | makes build/venv on first use, runs the pytest cases, draws every cell, then `signoff run` on every configuration in signoff/ at once, each into build/logs/ |
-| `make sim CORNER=ss_1v62_m40` | the whole modulator, extracted, in ngspice with the sampler's clock held, printing f0 and the duty cycle at u = 0, +0.5 and -0.5; on 3919734, with the layout drawn, it took 127 to 157 s of wall time a corner, each corner run alone |
+| `make sim CORNER=ss_1v62_m40` | the whole modulator, extracted, in ngspice with the sampler's clock held, printing f0 and the duty cycle at u = 0, +0.5 and -0.5; on 0291572, with the layout drawn, it took 86 to 138 s of wall time a corner (138 s at ff_1v98_m40), each corner run alone |
 | `make mc CORNER=ss_1v62_125 SEEDS=30` | the zero-input mismatch transient for 30 fixed seeds |
 | `make loop CORNER=...`, `make startup CORNER=...`, `make comparator CORNER=...` | one block bench at one corner |
 | `make model-sndr CORNER=ss_1v62_125` | the `model` bench at one corner (block fits, model f0 against the transistors, SNDR of a -6 dBFS 1 kHz tone through the model, sampler and decimator), then build/model_spectrum_CORNER.png |
@@ -250,7 +250,7 @@ few fF on nets driven from low impedance.
 | `make vectors` | rewrites the decimator bench's vectors in tests/cases/ from the behavioural model |
 | `make layout` | build/layout/CELL.gds and doc/CELL_layout.png from every script under layout/ |
 | `make extract CORNER=ss_1v62_125` | extraction of every drawn cell, the capacitance of its matched pairs, then its shortest bench on the extraction (`loop1`, `rc1`, `rc2`, `comparator`, `comparator`, `startup`, `mismatch`); `make extract-bias` does one cell |
-| `make -j8 steps` | `top`, `mismatch` and `sampler` at tt_1v80_27 and ss_1v62_m40 at their maximum step (1 ns for `top`, 2 ns for `sampler`, 4 ns for `mismatch`) and at a quarter of it, and the table of every judged figure's move against a tenth of its margin |
+| `make -j8 steps` | `top`, `mismatch` and `sampler` at tt_1v80_27 and ss_1v62_m40 at their maximum step (2 ns for `top` and `sampler`, 4 ns for `mismatch`) and at a quarter of it, and the table of every judged figure's move against a tenth of its margin |
 | `make -j3 crossings` | block benches and `top` at the six crossings of crossings/drawnasync.toml; `python3 crossings/table.py` prints their table |
 | `make -j3 transfer` | the whole modulator on transistors at tt_1v80_27 for u = -0.8 to +0.8 in steps of 0.1 (plots/drawnasync.toml) |
 | `make plots` | doc/transfer.png, doc/limit_cycle.png and doc/loop_gain.png from the transfer runs and the extracted op-amp's loop gain |
@@ -300,100 +300,100 @@ CI (`.ci/run`) runs `make test`, which makes build/venv on first use. It needs n
 netgen, KLayout, Icarus Verilog, Yosys, OpenROAD, the OpenROAD flow scripts under FLOW_HOME and the
 sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one is missing.
 
-CI on a clean clone of commit 54d65bc with an empty HOME took 701 s on an 8-core machine, all eight
-configurations running at once. signoff/drawnasync.toml took 657 s, and every other configuration
-between 10 and 82 s. The wall time of every bench, from the files that each run left
+CI on a clean clone of commit 0291572 with an empty HOME took 761 s on an 8-core machine, all eight
+configurations running at once. signoff/drawnasync.toml took 711 s, and every other configuration
+between 10 and 89 s. The wall time of every bench, from the files that each run left
 (`python3 -m drawnasync.walltime`, which .ci/run prints at its end):
 
 | configuration | bench | runs | longest run (s) | all runs (s) |
 |---|---|---|---|---|
-| adsm | fault adsm_dac_crossed | 1 | 3 | 3 |
-| adsm | mismatch | 1 | 55 | 55 |
-| bias | fault dead_startup | 1 | 29 | 29 |
-| bias | fault latch_source | 1 | 2 | 2 |
-| bias | startup | 1 | 26 | 26 |
-| comparator | comparator | 1 | 43 | 43 |
+| adsm | fault adsm_dac_crossed | 1 | 4 | 4 |
+| adsm | mismatch | 1 | 60 | 60 |
+| bias | fault dead_startup | 1 | 30 | 30 |
+| bias | fault latch_source | 1 | 3 | 3 |
+| bias | startup | 1 | 37 | 37 |
+| comparator | comparator | 1 | 50 | 50 |
 | comparator | fault comparator_level | 1 | 34 | 34 |
 | comparator | fault comparator_rf_bridge | 1 | 2 | 2 |
-| dac_switch | comparator | 1 | 49 | 49 |
-| dac_switch | fault dac_gate_swap | 1 | 1 | 1 |
-| drawnasync | comparator | 5 | 38 | 176 |
-| drawnasync | decimator | 1 | 8 | 8 |
+| dac_switch | comparator | 1 | 43 | 43 |
+| dac_switch | fault dac_gate_swap | 1 | 2 | 2 |
+| drawnasync | comparator | 5 | 50 | 226 |
+| drawnasync | decimator | 1 | 9 | 9 |
 | drawnasync | fault cmfb_polarity | 1 | 8 | 8 |
-| drawnasync | fault comparator_level_model | 1 | 94 | 94 |
+| drawnasync | fault comparator_level_model | 1 | 96 | 96 |
 | drawnasync | fault decimator_carry | 1 | 9 | 9 |
-| drawnasync | flow | 1 | 221 | 221 |
-| drawnasync | loop1 | 5 | 3 | 12 |
-| drawnasync | loop2 | 5 | 3 | 13 |
-| drawnasync | mismatch | 60 | 50 | 1345 |
-| drawnasync | model | 5 | 95 | 439 |
-| drawnasync | sampler | 2 | 258 | 412 |
-| drawnasync | startup | 5 | 15 | 75 |
-| drawnasync | top | 5 | 185 | 830 |
-| opamp | fault miller_via | 1 | 3 | 3 |
-| opamp | loop1 | 1 | 4 | 4 |
+| drawnasync | flow | 1 | 274 | 274 |
+| drawnasync | loop1 | 5 | 4 | 17 |
+| drawnasync | loop2 | 5 | 4 | 17 |
+| drawnasync | mismatch | 60 | 42 | 1470 |
+| drawnasync | model | 5 | 125 | 553 |
+| drawnasync | sampler | 2 | 312 | 508 |
+| drawnasync | startup | 5 | 26 | 99 |
+| drawnasync | top | 5 | 149 | 627 |
+| opamp | fault miller_via | 1 | 2 | 2 |
+| opamp | loop1 | 1 | 11 | 11 |
 | rc1 | fault missing_unit | 1 | 2 | 2 |
 | rc1 | rc1 | 1 | 7 | 7 |
-| rc2 | rc2 | 1 | 8 | 8 |
+| rc2 | rc2 | 1 | 6 | 6 |
 
-The run took 65.4 minutes of processor time (`times` at the end of .ci/run: 64 min 20 s user and
-1 min 3 s system), within the budget of 150 minutes and the aim of 100, with nothing else running on
-the machine. The CI run of 48cd0e8 took 79.1 minutes, that of 90403e7, with one low-priority layout
+The run took 70.2 minutes of processor time (`times` at the end of .ci/run: 68 min 59.6 s user and
+1 min 14.2 s system), within the budget of 150 minutes and the aim of 100, with nothing else running on
+the machine. The CI run of 54d65bc, with `top` at 1 ns, took 65.4 minutes, that of 48cd0e8 79.1 minutes, that of 90403e7, with one low-priority layout
 run beside it, 72.7 minutes, and that of 9efac4f 193.6 minutes, with `make steps` beside it at low
-priority. A mismatch sample took 84 s there and 22 s here. KLU accounts for about a third of that (27 against 41 s alone on one extraction),
+priority. A mismatch sample took 84 s there and 25 s here. KLU accounts for about a third of that (27 against 41 s alone on one extraction),
 and the rest was not traced, though the runs beside that CI are the likely cause. .ci/run samples the
 user and system time of every process that works in a folder under build/signoff (`python3 -m
 drawnasync.cputime`), which gives each bench's share:
 
 | configuration | bench or check | processor time (s) |
 |---|---|---|
-| adsm | mismatch | 29 |
+| adsm | mismatch | 33 |
 | adsm | drc | 10 |
-| adsm | cells | 3 |
+| adsm | cells | 2 |
 | adsm | fault adsm_dac_crossed | 2 |
 | bias | startup | 18 |
-| bias | fault dead_startup | 16 |
+| bias | fault dead_startup | 18 |
 | bias | drc | 5 |
-| bias | cells | 0 |
 | bias | fault latch_source | 0 |
-| comparator | comparator | 24 |
+| bias | cells | 0 |
+| comparator | comparator | 26 |
 | comparator | fault comparator_level | 22 |
-| comparator | drc | 4 |
+| comparator | drc | 5 |
+| comparator | cells | 1 |
 | comparator | fault comparator_rf_bridge | 0 |
-| comparator | cells | 0 |
-| dac_switch | comparator | 25 |
-| dac_switch | drc | 4 |
-| dac_switch | cells | 0 |
+| dac_switch | comparator | 26 |
+| dac_switch | drc | 5 |
+| dac_switch | cells | 1 |
 | dac_switch | fault dac_gate_swap | 0 |
-| drawnasync | mismatch | 1263 |
-| drawnasync | top | 712 |
-| drawnasync | flow | 444 |
-| drawnasync | sampler | 389 |
-| drawnasync | model | 386 |
-| drawnasync | comparator | 168 |
+| drawnasync | mismatch | 1389 |
+| drawnasync | flow | 528 |
+| drawnasync | model | 500 |
+| drawnasync | top | 495 |
+| drawnasync | sampler | 478 |
+| drawnasync | comparator | 200 |
+| drawnasync | startup | 97 |
 | drawnasync | fault comparator_level_model | 88 |
-| drawnasync | startup | 74 |
-| drawnasync | loop1 | 11 |
-| drawnasync | loop2 | 11 |
+| drawnasync | loop1 | 16 |
+| drawnasync | loop2 | 15 |
 | drawnasync | fault cmfb_polarity | 8 |
-| drawnasync | fault decimator_carry | 7 |
-| drawnasync | decimator | 7 |
-| drawnasync | cells | 3 |
+| drawnasync | decimator | 8 |
+| drawnasync | fault decimator_carry | 8 |
+| drawnasync | cells | 4 |
 | opamp | drc | 6 |
 | opamp | loop1 | 2 |
-| opamp | cells | 1 |
 | opamp | fault miller_via | 1 |
-| rc1 | drc | 4 |
-| rc1 | cells | 0 |
+| opamp | cells | 1 |
+| rc1 | drc | 5 |
 | rc1 | fault missing_unit | 0 |
+| rc1 | cells | 0 |
 | rc1 | rc1 | 0 |
 | rc2 | drc | 5 |
 | rc2 | cells | 0 |
 | rc2 | rc2 | 0 |
-| all | | 3757 |
+| all | | 4030 |
 
-`mismatch` takes 33 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
-4 ns maximum step. `top` at its 1 ns step, the flow, the model and the clocked `sampler` window follow.
+`mismatch` takes 34 % of it: 60 samples of the extracted whole, each 33 us from the supply ramp at a
+4 ns maximum step. The flow, the model, `top` and the clocked `sampler` window follow.
 
 ## Documents
 
