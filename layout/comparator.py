@@ -1,4 +1,4 @@
-from primitives import GAP, LAYERS, RING, SD, Canvas, nm
+from primitives import GAP, RING, SD, Canvas, nm
 
 # transistors: model, finger width and length (um), drain, gate, source
 MOS = {
@@ -175,10 +175,8 @@ cell.box("psdm", pmos_left - 125, pmos_edge - 125, pmos_right + 125, pmos_top + 
 
 # vdd bar, on the sources' straps and down from the dummies' straps to the rail
 bar_end = pmos_left + cell.row_length(PMOS_ROW[:6])
-boxes = [shape.box for shape in cell.top.shapes(cell.layout.layer(*LAYERS["met1"])).each() if shape.box.width() == 260]
-sources = {box.center().x for box in boxes if box.bottom == bar_y}
-dummies = {box.center().x for box in boxes if box.top == vdd_rail and box.bottom < pmos_edge + 1200
-           and dummy < box.center().x < bar_end}
+sources = {x for x, rail in cell.straps if rail == bar_y}
+dummies = {x for x, rail in cell.straps if rail == vdd_rail and dummy < x < bar_end}
 for x in dummies:
     cell.box("met1", x - 130, bar_y, x + 130, pmos_edge + 500)
 for x in sources | dummies:

@@ -66,7 +66,8 @@ class Canvas:
     mos: name -> (model, finger width um, length um, drain, gate, source)
     res: name -> (top net, bottom net, length um, stripes in series), res_high_po_0p35
     mim: name -> (top plate, bottom plate, side um), cap_mim_m3_1
-    Every pin that is left for routing goes into drops as (net, x, y, style).
+    Every pin that is left for routing goes into drops as (net, x, y, style), and every diffusion
+    contact strapped to its rail goes into straps as (x, rail).
     """
 
     def __init__(self, name, mos=None, res=None, mim=None):
@@ -76,6 +77,7 @@ class Canvas:
         self.top = self.layout.create_cell(name)
         self.mos, self.res, self.mims = mos or {}, res or {}, mim or {}
         self.drops = []
+        self.straps = []
 
     # shapes
 
@@ -152,6 +154,7 @@ class Canvas:
             self.contact_column(centre, low, high)
             if net == supply:
                 self.box("met1", centre - 130, (low + high) // 2, centre + 130, rail)
+                self.straps.append((centre, rail))
             else:
                 self.drops.append((net, centre, (low + high) // 2, style))
 
@@ -186,6 +189,7 @@ class Canvas:
             self.contact_column(centre, low, high)
             if net == supply:
                 self.box("met1", centre - 130, (low + high) // 2, centre + 130, rail)
+                self.straps.append((centre, rail))
             else:
                 self.drops.append((net, centre, (low + high) // 2, style))
 

@@ -49,7 +49,11 @@ An input step settles with a time constant of R1 C1 R3/R4, 1.4 us at typical RC.
 The figures below were printed by the `signoff run` of every configuration in signoff/ in one CI run
 (`.ci/run` with an empty HOME on a clean clone of commit 0291572), in build/signoff/NAME/. It ended
 SIGNOFF PASS on all eight configurations in 12 min 41 s of wall time, with signoff's table reading all
-36 judged rows of signoff/drawnasync.toml as met on extractions and no run log holding "Transient op".
+36 judged rows of signoff/drawnasync.toml as met on extractions. The run logs were searched in the CI
+run of 17db6f2, which changed only documents: none of the 358 logs under build/signoff holds
+"Transient op", "timestep too small" or "singular matrix", and all 73 ngspice run logs of `top`,
+`mismatch`, `sampler` and the model's zero-input runs say "Operating point simulation skipped by
+'uic'".
 Every transistor-level figure of the modulator's configuration comes from extractions: the drawn whole
 modulator with its wiring in `top`, `mismatch`, `sampler` and the model's zero-input run, the drawn
 leaf cells in the block benches, and the kit's flop from its own layout. doc/figures.rst comes from the
