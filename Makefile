@@ -14,7 +14,7 @@ CROSSING_BENCHES := loop1 loop2 comparator startup top
 
 POINTS := m0.8 m0.7 m0.6 m0.5 m0.4 m0.3 m0.2 m0.1 0.0 p0.1 p0.2 p0.3 p0.4 p0.5 p0.6 p0.7 p0.8
 
-.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings steps layout extract model-sndr datasheet clean
+.PHONY: test pytest signoff sim mc loop startup comparator decimator flow vectors crossings steps layout extract model-sndr model-resolution model-rates datasheet clean
 
 test: pytest signoff
 
@@ -99,7 +99,7 @@ build/steps/%.fine.log: FORCE layout
 	-signoff sim steps/drawnasync.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 -D run=$(subst .,-,$*)-fine --at tmax=$(QUARTER_$(word 1,$(subst ., ,$*))) $(if $(filter mismatch.%,$*),--samples 0) > $@ 2>&1
 
 # transfer sweep and plots, outside CI (plots need matplotlib)
-.PHONY: transfer plots
+.PHONY: transfer plots overload
 
 # every point runs even when one fails, then the table marks it and the target fails
 transfer: $(POINTS:%=build/transfer/%.log)
@@ -117,6 +117,21 @@ build/plots/bode1.log: FORCE layout
 	@mkdir -p build/plots
 	signoff sim plots/drawnasync.toml bode1 --corner tt_1v80_27 -j 1 > $@ 2>&1 || { cat $@; exit 1; }
 
+# overload recovery at two extreme corners, and at the slow one with a quarter of the maximum step,
+# outside CI; two runs go at a time, and a run that fails or prints no recovery fails the target
+overload: layout
+	@mkdir -p build/overload; rm -f build/overload/*.failed; \
+	run() { name=$$1; shift; \
+		/usr/bin/time -f "processor time: %U s user, %S s sys" signoff sim plots/drawnasync.toml overload \
+			-j 1 -D run=overload-$$name "$$@" > build/overload/$$name.log 2>&1 || touch build/overload/$$name.failed; }; \
+	run ss_1v62_m40-quarter --corner ss_1v62_m40 --at tmax=5e-10 & \
+	run ss_1v62_m40 --corner ss_1v62_m40; run ff_1v98_125 --corner ff_1v98_125; wait; \
+	status=0; for name in ss_1v62_m40 ff_1v98_125 ss_1v62_m40-quarter; do \
+		echo "== $$name"; grep -E "^overload |^processor time" build/overload/$$name.log; \
+		if [ -e build/overload/$$name.failed ] || ! grep -q "recovery_m125_us=" build/overload/$$name.log; then \
+			echo "$$name failed, see build/overload/$$name.log" >&2; status=1; fi; \
+	done; exit $$status
+
 FORCE:
 
 # the whole modulator places the leaf cells' layouts, so its script runs last
@@ -128,6 +143,9 @@ layout: $(LEAF_GDS) build/layout/adsm.gds
 
 build/layout/%.gds: layout/%.py layout/primitives.py | $(VENV)/ready
 	$(PYTHON) $<
+
+# rc2 is drawn by rc1's network()
+build/layout/rc2.gds: layout/rc1.py
 
 build/layout/adsm.gds: $(LEAF_GDS)
 
@@ -160,6 +178,19 @@ model-sndr: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	PYTHONPATH=python $(PYTHON) -m drawnasync.spectrum build/signoff/drawnasync.sim.model/spec/model/$(CORNER)/model_spectrum.npz \
 		build/model_spectrum_$(CORNER).png "model at $(CORNER), -6 dBFS 1 kHz"
+
+# outside CI: the model fitted at ss_1v62_125, its SNDR against the sampler's time resolution beside
+# the law of white time quantisation, and against every rate and edges mode
+FIT_SS125 := build/signoff/drawnasync.sim.model/spec/model/ss_1v62_125/model_parameters.json
+
+$(FIT_SS125): layout
+	signoff sim $(CONFIG) model --corner ss_1v62_125
+
+model-resolution: $(FIT_SS125)
+	PYTHONPATH=python $(PYTHON) -m drawnasync.modes resolution $(FIT_SS125) build/resolution.rst doc/resolution.png
+
+model-rates: $(FIT_SS125)
+	PYTHONPATH=python $(PYTHON) -m drawnasync.modes rates $(FIT_SS125) build/rates.rst
 
 $(VENV)/ready:
 	python3 -m venv --system-site-packages $(VENV)

@@ -4,17 +4,52 @@ set -euo pipefail
 root=$(pwd)
 cd "${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 
-rtl=("$root/rtl/sampler.sv" "$root/rtl/decimator.sv" "$root/rtl/adsm_digital.sv")
+rtl=("$root/rtl/sampler.sv" "$root/rtl/dwell.sv" "$root/rtl/decimator.sv" "$root/rtl/adsm_digital.sv")
 cases=$root/tests/cases
+schedule=$cases/decimator_schedule.hex
+words=$cases/decimator_words.hex
 
 iverilog -g2012 -Wall -Wno-timescale -s decimator_tb -o decimator_tb.vvp "${rtl[@]}" "$root/benches/decimator_tb.sv"
 iverilog -g2012 -Wall -Wno-timescale -s decimator_reset_tb -o decimator_reset_tb.vvp "${rtl[@]}" "$root/benches/decimator_reset_tb.sv"
 
-vvp -n decimator_tb.vvp +bits="$cases/decimator_bits.hex" +words="$cases/decimator_words.hex" | tee decimator_tb.log
-vvp -n decimator_reset_tb.vvp | tee decimator_reset_tb.log
+# cases 0 to 7 hold one mode each (edges x 4 + rate), 8 changes modes, 9 holds y past the dwell
+# bound and 10 is the slowest corner's model at |u| = 0.8
+for case in {0..10}; do
+    case $case in
+        9) y=$cases/decimator_dwell_y.hex ;;
+        10) y=$cases/decimator_limit_y.hex ;;
+        *) y=$cases/decimator_y.hex ;;
+    esac
+    log=decimator_case$case.log
+    if ! vvp -n decimator_tb.vvp +case=$case +y="$y" +schedule="$schedule" +words="$words" > "$log" \
+            || ! grep -E "^case $case: " "$log"; then
+        tail -n 20 "$log"
+        echo "case $case printed no result" >&2
+        exit 1
+    fi
+done
+
+log=decimator_reset_tb.log
+vvp -n decimator_reset_tb.vvp +y="$cases/decimator_y.hex" +words="$words" > "$log" || { tail -n 20 "$log"; exit 1; }
+
+# sums over the cases: "case N: mismatches A words B refill_valids C flagged D"
+sum() {
+    local field=$1
+    shift
+    for case in "$@"; do
+        grep -E "^case $case: " "decimator_case$case.log"
+    done | awk -v field="$field" '{ for (i = 3; i < NF; i += 2) if ($i == field) total += $(i + 1) } END { print total + 0 }'
+}
+
+echo "mismatches = $(sum mismatches {0..7})"
+echo "words = $(sum words {0..7})"
+echo "restart_mismatches = $(sum mismatches 8)"
+echo "refill_valids = $(sum refill_valids {0..10})"
+echo "over_mismatches = $(sum mismatches 9 10)"
+echo "over_words = $(sum flagged 9)"
+echo "over_at_limit = $(sum flagged 10)"
 
 # a run that ends without its figures fails
-for figure in mismatches words; do
-    grep -Eq "^$figure = [0-9]+$" decimator_tb.log || { echo "decimator_tb printed no $figure" >&2; exit 1; }
+for figure in reset_unknowns reset_mismatches; do
+    grep -E "^$figure = [0-9]+$" "$log" || { echo "decimator_reset_tb printed no $figure" >&2; exit 1; }
 done
-grep -Eq "^reset_unknowns = [0-9]+$" decimator_reset_tb.log || { echo "decimator_reset_tb printed no reset_unknowns" >&2; exit 1; }

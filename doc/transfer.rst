@@ -33,17 +33,18 @@ The configuration plots/drawnasync.toml includes signoff/drawnasync.toml and add
 ``signoff sim`` for each point with ``--at uin=U`` and ``-D run=uNAME``, so every point has its own run
 folder (build/signoff/plots-uNAME.sim.transfer/), and keeps a log for each point with its wall time in
 build/transfer/. python/drawnasync/transfer.py prints the figures of each run and the table below, and
-writes build/transfer/table.csv. The target fails if any point failed.
+writes build/transfer/table.csv and the commit checked out (build/transfer/commit), which the title
+of the transfer plot names. The target fails if any point failed.
 
 Results
 -------
 
-The table was printed by ``make -j8 transfer`` at tt_1v80_27 on the extracted whole of the third
-floorplan, with one ngspice thread a point, and the plots were written by ``make plots`` from the same
-runs. The runs were made just before commit c17fa9c, from the GDS and decks of that commit: its
-other changes are to benches/top.sp, which the sweep does not use, and a tidier layout/adsm.py whose
-GDS is identical by an XOR of every layer. Every point settled and oscillated, and no integrator
-clipped. A point took 63 to 153 s of wall time, beside the crossings and step runs.
+The table was printed by ``make -j2 transfer`` at tt_1v80_27 on the working tree of commit aab5df1,
+whose uncommitted changes left the circuit and its GDS unchanged, with the extracted drawn whole and
+one ngspice thread a point. The plots were written by ``make plots`` from the same runs. Every point
+settled and oscillated, and no integrator clipped. A point took 56 to 82 s of wall time, with two
+points running at a time. Every figure of the table equals that of the sweep made before commit
+c17fa9c on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +162,8 @@ D follows (1 + u)/2 within 0.00073 over the whole range. The difference is mostl
 the slope of D against u fitted over the sweep is 0.4991 in place of 0.5, with an offset of -0.00001.
 The bench's 1 kOhm source resistance in series with R1 and the DAC switches' on-resistance in series
 with R2 each weaken their path by a share of this size. Which of them dominates was not traced. f/f0
-lies within 0.002 of 1 - u^2 at every point.
+lies within 0.002 of 1 - u^2 at every point. Its error is largest towards both ends of the range
+(+0.0020 at u = -0.7 and +0.0018 at +0.8) and scatters by about 0.001 between neighbouring points.
 
 The first integrator has its widest swing at u = +-0.8, where its outputs span 0.42 to 1.12 V, so 0.22 V
 is left to the clipping bound. The second integrator's outputs stay between 0.73 and 0.81 V at every
@@ -172,7 +174,8 @@ Plots
 
 ``make plots`` runs the ``bode1`` bench and then python/drawnasync/plots.py, which writes the three
 plots of this page from the outputs in build/. It needs a finished ``make transfer`` and matplotlib,
-which CI does not install, so neither target is part of CI.
+which CI does not install, so neither target is part of CI. The transfer plot draws D and f/f0 over
+their laws, and below each its error against the law on a scale of its own.
 
 .. image:: limit_cycle.png
 
@@ -187,6 +190,7 @@ The first op-amp's differential loop gain in its integrator, from the extracted 
 is measured by the Middlebrook double injection of benches/loop_gain.spice. The ``bode1`` bench
 includes benches/loop1.sp unchanged and only writes the loop gain to a file, so it prints the same
 figures as ``loop1``. The loop crosses 0 dB at 26.5 MHz with a phase margin of 67.0 deg, the
-``pm_deg`` that the bench printed there in the ``make plots`` run made just before commit c17fa9c (the op-amp's layout is unchanged since 48cd0e8; the run printed 67.011 deg). The loop gain rises up to the op-amp's dominant pole near 5 kHz
-because the feedback through C1 vanishes towards DC, and it stays flat up to the corner of C1 with R1
-and R2 in parallel, near 200 kHz.
+``pm_deg`` that the bench printed there (67.011 deg) in the ``make plots`` run on the working tree of
+commit aab5df1. The loop gain rises up to the op-amp's dominant pole near 5 kHz because the feedback
+through C1 vanishes towards DC, and it stays flat up to the corner of C1 with R1 and R2 in parallel,
+near 200 kHz.

@@ -2,16 +2,19 @@ export DESIGN_NAME = adsm_digital
 export DESIGN_NICKNAME = adsm_digital
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sampler.sv $(PROJECT_ROOT)/rtl/decimator.sv $(PROJECT_ROOT)/rtl/adsm_digital.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/sampler.sv $(PROJECT_ROOT)/rtl/dwell.sv $(PROJECT_ROOT)/rtl/decimator.sv $(PROJECT_ROOT)/rtl/adsm_digital.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # yosys's own abc pass turned the Kogge-Stone adders back into ripple chains of full adders
 export SYNTH_ARGS = -noabc
 
-# at 40 % the detailed router spent 11 of its 18 passes on the last three spacing faults at the die
-# edge, about 25 of the flow's 43 processor minutes; at 35 % it closes in four passes
-export CORE_UTILIZATION = 35
+# The die is fixed, at about 35 % utilisation, so that the power grid's last met4 strap stays 6 um
+# inside the east edge. A strap within a micron of that edge puts its met3 via stack against the
+# met3 pins there, and the detailed router then spends most of the flow on spacing faults that it
+# never clears. Straps lie 13.57 um apart, so check the edge again whenever the die changes.
+export DIE_AREA = 0 0 280 280
+export CORE_AREA = 1.38 2.72 278.76 277.44
 export PLACE_DENSITY = 0.60
 
 # repair and time both corners

@@ -98,66 +98,110 @@ endmodule
 module decimator #(
     parameter int RATIO = 10000,
     parameter int WIDTH = 41,
-    parameter int PARTS = 3
+    parameter int PARTS = 3,
+    parameter int COUNT_WIDTH = 2
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             sample,
-    output logic [WIDTH-1:0] data,
-    output logic             valid
+    input  logic                   clk,
+    input  logic                   restart,
+    input  logic [1:0]             rate,
+    input  logic [COUNT_WIDTH-1:0] count,
+    input  logic                   disturbed,
+    output logic [WIDTH-1:0]       data,
+    output logic                   valid,
+    output logic                   over
 );
+
+    // the first words after a restart still hold samples from before it
+    localparam int FILL = 3;
 
     logic [WIDTH-1:0] integrated1, integrated2, integrated3;
     logic [WIDTH-1:0] combed1, combed2, combed3;
 
-    logic [$clog2(RATIO)-1:0] phase;
+    logic [$clog2(RATIO)-1:0] phase, last;
+    logic                     closing;
     logic [PARTS+2:0]         strobe;
+    logic [1:0]               filled;
+
+    logic [1:0] disturbed_delay;
+    logic       marked;
+    logic [2:0] history;
 
     // integrators
     split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator1 (
-        .clk(clk), .rst_n(rst_n), .in(WIDTH'(sample)), .out(integrated1)
+        .clk(clk), .rst_n(!restart), .in(WIDTH'(count)), .out(integrated1)
     );
 
     split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator2 (
-        .clk(clk), .rst_n(rst_n), .in(integrated1), .out(integrated2)
+        .clk(clk), .rst_n(!restart), .in(integrated1), .out(integrated2)
     );
 
     split_integrator #(.WIDTH(WIDTH), .PARTS(PARTS)) integrator3 (
-        .clk(clk), .rst_n(rst_n), .in(integrated2), .out(integrated3)
+        .clk(clk), .rst_n(!restart), .in(integrated2), .out(integrated3)
     );
 
-    // decimation, strobe[k] k cycles after the decimation instant
+    // decimation by RATIO, RATIO/2, RATIO/4 or RATIO/8, strobe[k] k cycles after the instant.
+    // phase counts down, so that the instant does not wait for the rate's count to be decoded.
+    assign last = $bits(last)'((RATIO >> rate) - 1);
+    assign closing = phase == 0;
+
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            phase <= '0;
+        if (restart) begin
+            phase <= last;
             strobe <= '0;
         end else begin
-            phase <= (phase == RATIO - 1) ? '0 : phase + 1'b1;
-            strobe <= {strobe[PARTS+1:0], phase == RATIO - 1};
+            phase <= closing ? last : phase - 1'b1;
+            strobe <= {strobe[PARTS+1:0], closing};
         end
     end
 
     // combs
     split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb1 (
-        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS-1:0]), .in(integrated3), .out(combed1)
+        .clk(clk), .rst_n(!restart), .enable(strobe[PARTS-1:0]), .in(integrated3), .out(combed1)
     );
 
     split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb2 (
-        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS:1]), .in(combed1), .out(combed2)
+        .clk(clk), .rst_n(!restart), .enable(strobe[PARTS:1]), .in(combed1), .out(combed2)
     );
 
     split_comb #(.WIDTH(WIDTH), .PARTS(PARTS)) comb3 (
-        .clk(clk), .rst_n(rst_n), .enable(strobe[PARTS+1:2]), .in(combed2), .out(combed3)
+        .clk(clk), .rst_n(!restart), .enable(strobe[PARTS+1:2]), .in(combed2), .out(combed3)
     );
 
-    // output word, all parts at once
+    // over, one mark for each output period. disturbed is delayed by two clocks to stay with its
+    // count, because the total taken at a decimation instant ends with the count of two clocks before.
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            data <= '0;
-            valid <= 1'b0;
+        if (restart) begin
+            disturbed_delay <= '0;
+            marked <= 1'b0;
+            history <= '0;
         end else begin
-            if (strobe[PARTS+2]) data <= combed3;
-            valid <= strobe[PARTS+2];
+            disturbed_delay <= {disturbed_delay[0], disturbed};
+            if (closing) begin
+                history <= {history[1:0], marked | disturbed_delay[1]};
+                marked <= 1'b0;
+            end else begin
+                marked <= marked | disturbed_delay[1];
+            end
+        end
+    end
+
+    // output word, all parts at once, once the filter has refilled
+    always_ff @(posedge clk) begin
+        if (restart) begin
+            data <= '0;
+            over <= 1'b0;
+            valid <= 1'b0;
+            filled <= '0;
+        end else begin
+            valid <= strobe[PARTS+2] && filled == FILL;
+            if (strobe[PARTS+2]) begin
+                if (filled == FILL) begin
+                    data <= combed3;
+                    over <= |history;
+                end else begin
+                    filled <= filled + 1'b1;
+                end
+            end
         end
     end
 

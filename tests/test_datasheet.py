@@ -54,3 +54,23 @@ def test_drawn_cells_need_area_and_wiring(tmp_path):
     (tmp_path / "bias" / "report.json").write_text('{"figures": {"bias.area_um2": 2000}}')
     with pytest.raises(ValueError):
         datasheet.drawn_cells(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_spread_gives_sigma_beside_the_worst_sample(tmp_path, order):
+    duties = [0.497, 0.500, 0.506][::order]
+    for corner in ("ss_1v62_m40", "ss_1v62_125"):
+        for index, duty in enumerate(duties, 1):
+            folder = tmp_path / "drawnasync" / "spec" / "mismatch" / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"duty_error = {abs(duty - 0.5):g}\nduty_sample = {duty}\n")
+    first = datasheet.mismatch_spread(tmp_path)[0]
+    assert first == ["ss_1v62_m40", "3", "0.50100", "0.00458", "0.50600", "0.00600"]
+
+
+def test_mismatch_spread_without_duty_fails(tmp_path):
+    folder = tmp_path / "drawnasync" / "spec" / "mismatch" / "ss_1v62_m40_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("duty_error = 0.001\n")
+    with pytest.raises(ValueError):
+        datasheet.mismatch_spread(tmp_path)

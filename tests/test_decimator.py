@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from drawnasync.decimator import decimate, valid_cycles, word_count
+from drawnasync.decimator import channel, decimate, dual_edge_counts, valid_cycles, word_count
 
 RATIO = 10000
 
@@ -99,8 +99,72 @@ def test_output_type():
     assert numpy.array_equal(words, decimate(numpy.ones(clocks(4), dtype=numpy.int32)))
 
 
+@pytest.mark.parametrize("ratio", [10000, 5000, 2500, 1250])
+def test_every_rate_settles_to_its_full_scale(ratio):
+    words = decimate(numpy.full(6 * ratio + OUTPUT_DELAY + 1, 2, dtype=numpy.uint8), ratio)
+    assert len(words) == 6
+    assert numpy.all(words[3:] == 2 * ratio**3)
+
+
+def test_dual_edge_count_takes_the_falling_sample_before_each_rising_one():
+    # rising, falling, rising, falling, ...
+    halves = numpy.array([1, 1, 0, 1, 1, 0, 0, 0], dtype=numpy.uint8)
+    assert numpy.array_equal(dual_edge_counts(halves), [1, 1, 2, 0])
+
+
+def halves_of(bits):
+    return numpy.repeat(numpy.asarray(bits, dtype=numpy.uint8), 2)
+
+
+def test_default_mode_shows_the_words_from_the_fourth_unchanged():
+    bits = (numpy.random.default_rng(3).random(clocks(9)) < 0.61).astype(numpy.uint8)
+    halves = halves_of(bits)
+    halves[1::2] = numpy.random.default_rng(4).integers(0, 2, bits.size)
+    shown = channel(halves)
+    assert numpy.array_equal(shown.words, decimate(bits)[3:])
+    assert numpy.array_equal(shown.cycles, valid_cycles(9)[3:])
+    assert not shown.over.any()
+
+
+def test_mode_change_restarts_the_filter():
+    # edges 0 to 1 at clock 20000 at rate 3, y high throughout
+    ratio = 1250
+    edges = numpy.zeros(40_000, dtype=numpy.uint8)
+    edges[20_000:] = 1
+    shown = channel(numpy.ones(80_000, dtype=numpy.uint8), edges, 3)
+
+    before = shown.cycles < 20_001
+    assert numpy.array_equal(shown.cycles[before], ratio * numpy.arange(4, 16) + 5)
+    assert numpy.all(shown.words[before] == ratio**3)
+    assert numpy.array_equal(shown.cycles[~before], 20_001 + ratio * numpy.arange(4, 16) + 6)
+    assert numpy.all(shown.words[~before] == 2 * ratio**3)
+
+
+def held(start, length):
+    """y as a square wave of 100 clocks at rate 3, held high from start for length clocks."""
+    bits = (numpy.arange(12_600) // 50 % 2).astype(numpy.uint8)
+    bits[start:start + length] = 1
+    bits[start + length:start + length + 50] = 0
+    return halves_of(bits)
+
+
+@pytest.mark.parametrize("length, recovery, flagged", [
+    (720, 0, []),
+    (720, 2000, []),
+    (721, 0, [4, 5, 6]),
+    (800, 0, [4, 5, 6]),
+    # the recovery time reaches into the fifth word's period
+    (800, 2000, [4, 5, 6, 7]),
+])
+def test_over_flags_the_words_of_an_over_long_dwell(length, recovery, flagged):
+    # held from clock 3050: its first disturbed clock, 722 clocks later, goes into the fourth word's
+    # period (clocks 3748 to 4997 of the counts), and so does the clock after it ends
+    shown = channel(held(3050, length), 0, 3, over_cycles=720, recovery_cycles=recovery)
+    assert numpy.array_equal(numpy.flatnonzero(shown.over) + 4, flagged)
+
+
 @pytest.mark.parametrize("bits", [
-    numpy.array([0, 1, 2, 1]),
+    numpy.array([0, 1, 3, 1]),
     numpy.array([0, 1, -1, 1]),
     numpy.array([0.0, 1.0, 1.0]),
     numpy.ones((2, RATIO), dtype=numpy.uint8),
@@ -110,3 +174,20 @@ def test_output_type():
 def test_garbled_input_fails(bits):
     with pytest.raises(ValueError):
         decimate(bits)
+
+
+@pytest.mark.parametrize("halves, edges, rate", [
+    (numpy.array([0, 1, 2, 1]), 0, 0),
+    (numpy.array([0, 1, 1]), 0, 0),
+    (numpy.array([0, 1, 1, 0]), 2, 0),
+    (numpy.array([0, 1, 1, 0]), 0, 4),
+    (numpy.array([0, 1, 1, 0]), numpy.array([0, 1, 0]), 0),
+])
+def test_garbled_channel_input_fails(halves, edges, rate):
+    with pytest.raises(ValueError):
+        channel(halves, edges, rate)
+
+
+def test_unknown_ratio_fails():
+    with pytest.raises(ValueError):
+        decimate(numpy.ones(clocks(4), dtype=numpy.uint8), 3000)

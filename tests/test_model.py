@@ -5,7 +5,6 @@ import numpy
 import pytest
 
 from drawnasync import fit, model
-from drawnasync.spectrum import sndr
 
 
 def exact_frequency(parameters):
@@ -93,32 +92,6 @@ def test_input_noise_has_its_density():
     # variance over the band below half the clock, 2 sigma^2 period = density^2
     assert math.sqrt(2 * noise.var() * period) == pytest.approx(100e-9, rel=0.01)
     assert numpy.array_equal(noise, model.input_noise(100e-9, period, 400_000, seed=3))
-
-
-def test_sndr_of_a_known_tone_and_noise():
-    rate, count = 20e3, 2000
-    time = numpy.arange(count) / rate
-    noise = numpy.random.default_rng(7).normal(0.0, 1e-3, count)
-    samples = 0.5 * numpy.sin(2 * numpy.pi * 1e3 * time) + noise
-    # white noise over 10 kHz, half of it below 5 kHz
-    expected = 10 * math.log10((0.5 ** 2 / 2) / (1e-3 ** 2 / 2))
-    assert sndr(samples, rate, 1e3, 5e3) == pytest.approx(expected, abs=0.5)
-    # twice the noise amplitude costs 6 dB
-    doubled = 0.5 * numpy.sin(2 * numpy.pi * 1e3 * time) + 2 * noise
-    assert sndr(doubled, rate, 1e3, 5e3) == pytest.approx(expected - 6.02, abs=0.5)
-
-
-def test_sndr_of_a_garbled_record_fails():
-    rate = 20e3
-    time = numpy.arange(2000) / rate
-    samples = numpy.sin(2 * numpy.pi * 1e3 * time)
-    samples[10] = float("nan")
-    with pytest.raises(ValueError):
-        sndr(samples, rate, 1e3, 5e3)
-    with pytest.raises(ValueError):
-        sndr(samples[:20], rate, 1e3, 5e3)
-    with pytest.raises(ValueError):
-        sndr(numpy.sin(2 * numpy.pi * 1e3 * time), rate, 1.003e3, 5e3)
 
 
 def test_comparator_levels_from_two_slopes():

@@ -232,3 +232,141 @@ def test_sampler_needs_three_periods_in_its_window(tmp_path):
     save(tmp_path / "sampler.dat", (time, value, sampled(time, value)), ["time", "v(y)", "v(q2)"])
     with pytest.raises(MeasurementError):
         post.sampler(tmp_path, VDD)
+
+
+def toggling(rises, falls, stop, vdd=VDD, edge=2e-9, seed=1):
+    """y with its edges at the given times, starting low and sampled at random steps."""
+    generator = numpy.random.default_rng(seed)
+    steps = generator.uniform(0.5e-9, 4e-9, int(stop / 2e-9))
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    time = time[time <= stop]
+    toggles = numpy.sort(numpy.concatenate((rises, falls)))
+    count = numpy.searchsorted(toggles, time, side="right")
+    last = numpy.where(count > 0, toggles[numpy.maximum(count - 1, 0)], -1.0)
+    share = numpy.clip((time - last) / edge, 0, 1)
+    value = numpy.where(count % 2 == 1, vdd * share, vdd * (1 - share))
+    value[count == 0] = 0.0
+    return time, value
+
+
+def periods(frequency, duty, start, stop):
+    """Rises and falls of whole periods from start, up to stop."""
+    count = int(round((stop - start) * frequency, 6))
+    rises = start + numpy.arange(count) / frequency
+    return list(rises), list(rises + duty / frequency)
+
+
+def overload_run(path, middle=(0.8e6, 0.6), sign=1.0, stuck=False, decaying=False):
+    """The stimulus of the overload deck with a y whose recovery times are known.
+
+    After +1.25 y is still for 3 us, runs two periods of middle and then the zero-input cycle, which it
+    regains 5.5 us after the return at 0.8 MHz. After -1.25 it runs three periods at 1.2 MHz and regains the cycle
+    3 us after the return. decaying replaces those with periods at f0 whose duty starts 0.06 off and
+    halves its error each period. sign = -1 swaps the two overloads in the input alone.
+    """
+    rises, falls = periods(1.0e6, 0.5, 0, 28e-6)
+
+    # +1.25 from 28.5 to 38.5 us, y held high
+    rises.append(28.6e-6)
+    falls.append(38.7e-6)
+    if not stuck:
+        settled = 41.5e-6 + 2 / middle[0]
+        for part in (periods(*middle, 41.5e-6, settled), periods(1.0e6, 0.5, settled, 58e-6)):
+            rises += part[0]
+            falls += part[1]
+
+    # -1.25 from 58.5 to 68.5 us, y mostly low
+    if not stuck:
+        rises += [60e-6, 64e-6]
+        falls += [60.1e-6, 64.1e-6]
+        if decaying:
+            rises += [69e-6 + index * 1e-6 for index in range(19)]
+            falls += [69e-6 + index * 1e-6 + (0.5 + 0.06 * 0.5 ** index) * 1e-6 for index in range(19)]
+        else:
+            for part in (periods(1.2e6, 0.5, 69e-6, 69e-6 + 3 / 1.2e6), periods(1.0e6, 0.5, 71.5e-6, 88e-6)):
+                rises += part[0]
+                falls += part[1]
+    time, value = toggling(numpy.array(rises), numpy.array(falls), 88.5e-6)
+
+    corners = [0, 28.5e-6, 28.51e-6, 38.5e-6, 38.51e-6, 58.5e-6, 58.51e-6, 68.5e-6, 68.51e-6, 88.5e-6]
+    levels = [0, 0, 1.25, 1.25, 0, 0, -1.25, -1.25, 0, 0]
+    stimulus = sign * numpy.interp(time, corners, levels)
+    out1p = 0.8 + 0.6 * stimulus / 1.25
+    columns = (time, value, stimulus, out1p, 1.6 - out1p, numpy.full_like(time, 0.75), numpy.full_like(time, 0.85))
+    save(path / "overload.dat", columns, ["time", "v(y)", "u"] + post.OUTPUTS)
+
+
+def test_overload_figures(tmp_path):
+    overload_run(tmp_path)
+    figures = post.overload(tmp_path, VDD)
+    assert figures["f0_mhz"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["recovery_p125_us"] == pytest.approx(5.5, abs=0.02)
+    assert figures["recovery_m125_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["edges_p125"] == 1
+    assert figures["dwell_p125_us"] == pytest.approx(9.9, abs=0.02)
+    assert figures["still_p125_us"] == pytest.approx(10.1, abs=0.02)
+    assert figures["edges_m125"] == 4
+    assert figures["dwell_m125_us"] == pytest.approx(4.4, abs=0.02)
+    assert figures["still_m125_us"] == pytest.approx(4.9, abs=0.02)
+    assert figures["out1_low_p125_v"] == pytest.approx(0.2, abs=0.01)
+    assert figures["out1_high_p125_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["out2_high_m125_v"] == pytest.approx(0.85, abs=0.01)
+
+
+def test_overload_keeps_the_signs_apart(tmp_path):
+    overload_run(tmp_path, sign=-1.0)
+    figures = post.overload(tmp_path, VDD)
+    assert figures["recovery_m125_us"] == pytest.approx(5.5, abs=0.02)
+    assert figures["recovery_p125_us"] == pytest.approx(3.0, abs=0.02)
+    assert figures["edges_m125"] == 1
+
+
+@pytest.mark.parametrize("middle, expected", [
+    ((0.97e6, 0.5), 3.0),
+    ((0.93e6, 0.5), 3.0 + 2 / 0.93),
+    ((1.0e6, 0.505), 3.0),
+    ((1.0e6, 0.515), 5.0),
+])
+def test_overload_recovery_tolerances(tmp_path, middle, expected):
+    overload_run(tmp_path, middle=middle)
+    assert post.overload(tmp_path, VDD)["recovery_p125_us"] == pytest.approx(expected, abs=0.02)
+
+
+def test_overload_recovery_crossing(tmp_path):
+    overload_run(tmp_path, decaying=True)
+    figures = post.overload(tmp_path, VDD)
+    # errors of 6, 3, 1.5 and 0.75 tolerances from 69 us, and the return at 68.51 us
+    assert figures["recovery_m125_us"] == pytest.approx(3.49, abs=0.02)
+    assert figures["recovery_crossing_m125_us"] == pytest.approx(2.49 + math.log(1.5) / math.log(2), abs=0.03)
+    assert figures["recovery_crossing_p125_us"] <= figures["recovery_p125_us"]
+
+
+def test_overload_fails_when_the_loop_does_not_recover(tmp_path):
+    overload_run(tmp_path, stuck=True)
+    with pytest.raises(MeasurementError):
+        post.overload(tmp_path, VDD)
+
+
+def test_overload_needs_both_signs(tmp_path):
+    overload_run(tmp_path)
+    table = numpy.loadtxt(tmp_path / "overload.dat", skiprows=1)
+    table[:, 2] = numpy.maximum(table[:, 2], 0)
+    save(tmp_path / "overload.dat", table.T, ["time", "v(y)", "u"] + post.OUTPUTS)
+    with pytest.raises(MeasurementError):
+        post.overload(tmp_path, VDD)
+
+
+def test_overload_command_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    overload_run(tmp_path)
+    lines = (tmp_path / "overload.dat").read_text().splitlines()
+    lines[len(lines) // 2] = " ".join(lines[len(lines) // 2].split()[:3])
+    (tmp_path / "overload.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["overload", str(tmp_path)]) == 1
+    assert "recovery" not in capsys.readouterr().out
+
+
+def test_overload_command_fails_without_data(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["overload", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err

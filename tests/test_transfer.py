@@ -102,6 +102,11 @@ def test_point_names():
     assert len(transfer.INPUTS) == 17 and transfer.INPUTS[0] == -0.8 and transfer.INPUTS[-1] == 0.8
 
 
+@pytest.fixture
+def checkout(monkeypatch):
+    monkeypatch.setattr(transfer, "head", lambda root: "aab5df1")
+
+
 def sweep(root, failing=None, missing=None):
     """The logs that make transfer leaves, with f = f0 (1 - u^2 / 2) and D = (1 + u)/2 + 0.001."""
     for u in transfer.INPUTS:
@@ -118,7 +123,7 @@ def sweep(root, failing=None, missing=None):
         (folder / "post.log").write_text(text)
 
 
-def test_table_rows(tmp_path):
+def test_table_rows(tmp_path, checkout):
     sweep(tmp_path)
     rows = transfer.table(tmp_path)
     assert [row["u"] for row in rows] == transfer.INPUTS
@@ -129,10 +134,11 @@ def test_table_rows(tmp_path):
     assert row["parabola"] == pytest.approx(0.64)
     assert row["wall_s"] == 36 and not row["failure"]
     assert (tmp_path / "build/transfer/table.csv").read_text().count("\n") == 18
+    assert (tmp_path / "build/transfer/commit").read_text() == "aab5df1\n"
     assert transfer.main(["table", str(tmp_path)]) == 0
 
 
-def test_failed_point_stays_in_the_table(tmp_path, capsys):
+def test_failed_point_stays_in_the_table(tmp_path, capsys, checkout):
     sweep(tmp_path, failing="p0.8")
     rows = transfer.table(tmp_path)
     assert "0 whole periods" in rows[-1]["failure"] and "duty" not in rows[-1]
@@ -141,13 +147,21 @@ def test_failed_point_stays_in_the_table(tmp_path, capsys):
     assert "failed" in capsys.readouterr().out
 
 
-def test_failed_zero_input_leaves_no_ratio(tmp_path):
+def test_failed_zero_input_leaves_no_ratio(tmp_path, checkout):
     sweep(tmp_path, failing="0.0")
     assert all("f_ratio" not in row for row in transfer.table(tmp_path))
 
 
-def test_missing_point_fails(tmp_path):
+def test_missing_point_fails(tmp_path, checkout):
     sweep(tmp_path, missing="m0.3")
     with pytest.raises(MeasurementError):
         transfer.table(tmp_path)
+    assert transfer.main(["table", str(tmp_path)]) == 1
+
+
+def test_sweep_outside_a_checkout_fails(tmp_path):
+    sweep(tmp_path)
+    with pytest.raises(MeasurementError):
+        transfer.table(tmp_path)
+    assert not (tmp_path / "build/transfer/commit").exists()
     assert transfer.main(["table", str(tmp_path)]) == 1

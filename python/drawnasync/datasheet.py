@@ -133,7 +133,7 @@ def model_parameters(build):
     """The model's fitted parameters and figures at each corner, from its command logs."""
     names = ["r1_kohm", "r2_kohm", "r3_kohm", "r4_kohm", "c1_pf", "c2_pf", "gain1_db", "pole1_khz", "gain2_db",
              "pole2_khz", "vh_mv", "offset_mv", "delay_ns", "noise_nv_rthz", "f0_formula_mhz", "f0_model_mhz",
-             "f0_transistor_mhz", "f0_error_pct", "sndr_db"]
+             "f0_transistor_mhz", "f0_error_pct", "sndr_db", "sndr_dual_db"]
     columns = {}
     for corner in CORNERS:
         log = Path(build, "drawnasync", "spec", "model", corner, "command.log")
@@ -143,6 +143,25 @@ def model_parameters(build):
             raise ValueError(f"{log}: no value for {', '.join(missing)}")
         columns[corner] = figures
     return [[name] + [number(columns[corner][name]) for corner in CORNERS] for name in names]
+
+
+def mismatch_spread(build, corners=("ss_1v62_m40", "ss_1v62_125")):
+    """Mean and standard deviation of the zero-input D over the mismatch samples, beside the worst one."""
+    rows = []
+    for corner in corners:
+        folders = sorted(Path(build, "drawnasync", "spec", "mismatch").glob(f"{corner}_sample_*"))
+        duties = []
+        for folder in folders:
+            figures = printed(folder / "post.log")
+            if "duty_sample" not in figures:
+                raise ValueError(f"{folder / 'post.log'}: no duty_sample")
+            duties.append(figures["duty_sample"])
+        if len(duties) < 2:
+            raise ValueError(f"{len(duties)} mismatch samples at {corner}")
+        worst = max(duties, key=lambda duty: abs(duty - 0.5))
+        rows.append([corner, str(len(duties)), f"{statistics.mean(duties):.5f}", f"{statistics.stdev(duties):.5f}",
+                     f"{worst:.5f}", f"{abs(worst - 0.5):.5f}"])
+    return rows
 
 
 def drawn_cells(build):
@@ -178,6 +197,7 @@ def main(argv):
                                  name if alone else None)
         cells = drawn_cells(build)
         model = model_parameters(build)
+        spread = mismatch_spread(build)
         decimator = bench_figures(build, "decimator")
         flow = bench_figures(build, "flow")
     except (OSError, ValueError, KeyError) as error:
@@ -192,6 +212,10 @@ def main(argv):
             f"alone.", ""]
     out += table(["row", "figure", "limit", "min", "typ", "max", "unit", "source", "corners"], lines,
                  [14, 30, 10, 7, 7, 7, 5, 12, 10])
+    out += ["", "Mismatch spread", "~~~~~~~~~~~~~~~", "",
+            "Zero-input duty cycle D of the extracted whole over the fixed-seed mismatch samples of the same run "
+            "(``mismatch`` bench), with its sample standard deviation beside the worst sample.", ""]
+    out += table(["corner", "samples", "mean D", "sigma(D)", "worst D", "worst \\|D - 0.5\\|"], spread, [16, 8, 10, 10, 10, 12])
     out += ["", "Drawn cells", "~~~~~~~~~~~", "",
             "Area and wiring capacitance of each drawn cell, from its own configuration in the same run.", ""]
     out += table(["cell", "area (um²)", "wiring (fF)"], cells, [16, 12, 12])

@@ -7,18 +7,19 @@ are the project's own benches with $SIGNOFF_HEADER and $SIGNOFF_NETLIST in place
 cells, simulated in $SIGNOFF_DIR.
 """
 
+import json
 import math
 import os
 import re
 import subprocess
 import sys
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy
 
 from . import model, post
-from .decimator import decimate
+from .decimator import decimate, dual_edge_counts
 from .spectrum import power_spectrum, sndr
 from .square import MeasurementError
 
@@ -119,14 +120,31 @@ def parameters(passives, loop1, loop2, comparator, slope, noise):
         noise_density=noise["noise_in_uv"] * 1e-6 / math.sqrt(band))
 
 
-def tone_record(parameters, seed=SEED):
-    """Decimated words for the -6 dBFS tone, as u, after the filter has filled."""
+def tone_records(parameters, seed=SEED, ratio=DECIMATION, words=WORDS):
+    """Decimated words for the -6 dBFS tone as u, after the filter has filled, for each edges mode.
+
+    One run of the loop gives y every half clock, so both modes read the same y: edges 0 takes the
+    rising-edge samples alone, edges 1 adds the falling-edge ones as the sampler pairs them.
+    """
     # one word more than needed covers the latency of the decimator
-    clocks = (WORDS_SKIPPED + WORDS + 1) * DECIMATION
-    words = decimate(model.sampled_output(parameters, AMPLITUDE, TONE, clocks, seed))
-    if len(words) < WORDS_SKIPPED + WORDS:
-        raise ValueError(f"{len(words)} words from {clocks} clocks, {WORDS_SKIPPED + WORDS} expected")
-    return 2 * words[WORDS_SKIPPED:WORDS_SKIPPED + WORDS] / DECIMATION ** 3 - 1
+    clocks = (WORDS_SKIPPED + words + 1) * ratio
+    halves = model.sampled_output(parameters, AMPLITUDE, TONE, 2 * clocks, seed, period=0.5 / model.CLOCK)
+    records = {}
+    for edges, counts in ((0, halves[0::2]), (1, dual_edge_counts(halves))):
+        found = decimate(counts, ratio)
+        if len(found) < WORDS_SKIPPED + words:
+            raise ValueError(f"{len(found)} words from {clocks} clocks, {WORDS_SKIPPED + words} expected")
+        full_scale = (edges + 1) * ratio ** 3
+        records[edges] = 2 * found[WORDS_SKIPPED:WORDS_SKIPPED + words] / full_scale - 1
+    return records
+
+
+def save_parameters(parameters, path):
+    path.write_text(json.dumps(asdict(parameters), indent=1) + "\n")
+
+
+def load_parameters(path):
+    return model.Parameters(**json.loads(Path(path).read_text()))
 
 
 def main():
@@ -153,12 +171,14 @@ def main():
         run("zero_input", "benches/zero_input.sp", [], {"tstop": post.STARTUP_BOUND + 11 / f0_model})
         transistors = post.mismatch(folder, vdd, data="zero_input.dat")
 
-        # the tone
-        record = tone_record(fitted)
+        # the tone in both edges modes
+        save_parameters(fitted, folder / "model_parameters.json")
+        records = tone_records(fitted)
         rate = model.CLOCK / DECIMATION
-        result = sndr(record, rate, TONE, 5e3)
-        numpy.savez(folder / "model_spectrum.npz", frequency=numpy.fft.rfftfreq(len(record), 1 / rate),
-                    power=power_spectrum(record), sndr_db=result)
+        result = {edges: sndr(record, rate, TONE, 5e3) for edges, record in records.items()}
+        numpy.savez(folder / "model_spectrum.npz", frequency=numpy.fft.rfftfreq(WORDS, 1 / rate),
+                    power=power_spectrum(records[0]), power_dual=power_spectrum(records[1]),
+                    sndr_db=result[0], sndr_dual_db=result[1])
     except (KeyError, ValueError, OSError, SimulationError, MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -177,7 +197,8 @@ def main():
         "f0_transistor_mhz": f0_transistors / 1e6,
         "f0_error_pct": 100 * abs(f0_model - f0_transistors) / f0_transistors,
         "duty_zero_model": duty_model,
-        "sndr_db": result,
+        "sndr_db": result[0],
+        "sndr_dual_db": result[1],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -41,33 +41,49 @@ def save(figure, path):
     pyplot.close(figure)
 
 
+def sweep_title(root):
+    """The corner, the modulator's netlist and the commit of the make transfer run, for the title."""
+    for u in transfer.INPUTS:
+        cells = only(root, f"build/signoff/plots-u{transfer.name(u)}.sim.transfer/spec/transfer/*/cells.spice")
+        if "\n* adsm, extracted by Magic\n" not in cells.read_text():
+            raise MeasurementError(f"{cells}: the point at u = {u:g} did not simulate the extracted whole")
+    commit = (Path(root) / "build" / "transfer" / "commit").read_text().strip()
+    return f"Transfer at tt_1v80_27, extracted drawn whole\nmake transfer on the tree of commit {commit}"
+
+
 def transfer_plot(root, path):
     with open(Path(root) / "build" / "transfer" / "table.csv", newline="") as handle:
         rows = [row for row in csv.DictReader(handle) if not row["failure"]]
     if not rows:
         raise MeasurementError("no point of the transfer sweep was measured")
+    title = sweep_title(root)
     u = numpy.array([float(row["u"]) for row in rows])
     duty = numpy.array([float(row["duty"]) for row in rows])
     ratio = numpy.array([float(row["f_ratio"]) for row in rows])
     line = numpy.linspace(-0.8, 0.8, 161)
 
-    figure, (left, right) = pyplot.subplots(1, 2, figsize=SIZE)
-    left.plot(line, (1 + line) / 2, color="0.6", label="(1 + u)/2")
-    left.plot(u, duty, "o", color="C0", label="simulated")
-    left.set_xlabel("u = Vin/0.8 V")
-    left.set_ylabel("duty cycle D")
-    left.legend(loc="upper left")
-    left.grid(True, alpha=0.3)
+    figure, axes = pyplot.subplots(2, 2, figsize=(8, 6), sharex=True, height_ratios=(3, 2))
+    panels = [
+        (axes[:, 0], duty, (1 + line) / 2, (1 + u) / 2, "D", "(1 + u)/2", "D - (1 + u)/2", "C0"),
+        (axes[:, 1], ratio, 1 - line**2, 1 - u**2, "f/f0", "1 - u²", "f/f0 - (1 - u²)", "C1"),
+    ]
+    for (curve, error), values, ideal, expected, name, law, difference, color in panels:
+        curve.plot(line, ideal, color="0.6", label=law)
+        curve.plot(u, values, "o", color=color, markersize=4, label="simulated")
+        curve.set_ylabel(name)
+        curve.set_ylim(0, 1.05)
+        curve.legend(loc="upper left" if name == "D" else "lower center")
 
-    right.plot(line, 1 - line**2, color="0.6", label="1 - u²")
-    right.plot(u, ratio, "o", color="C1", label="simulated")
-    right.set_xlabel("u = Vin/0.8 V")
-    right.set_ylabel("f/f0")
-    right.set_ylim(0, 1.1)
-    right.legend(loc="lower center")
-    right.grid(True, alpha=0.3)
+        # the error in thousandths, on its own scale
+        error.axhline(0, color="0.6", linewidth=0.8)
+        error.plot(u, 1e3 * (values - expected), "o-", color=color, markersize=4, linewidth=0.8)
+        error.set_ylabel("error (×10⁻³)")
+        error.set_title(difference, fontsize="medium")
+        error.set_xlabel("u = Vin/0.8 V")
+        for axis in (curve, error):
+            axis.grid(True, alpha=0.3)
 
-    figure.suptitle("Transfer at tt_1v80_27")
+    figure.suptitle(title)
     save(figure, path)
 
 

@@ -1,6 +1,6 @@
-"""Figures of the top and mismatch benches from the waveforms that their decks write.
+"""Figures of the whole-loop benches from the waveforms that their decks write.
 
-    python3 -m drawnasync.post top|mismatch|sampler [FOLDER]
+    python3 -m drawnasync.post top|mismatch|sampler|overload [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. The supply is read from $SIGNOFF_VDD.
 """
@@ -22,6 +22,11 @@ STARTUP_BOUND = 20e-6
 
 # the sampler bench starts its clock at the start-up bound; its first cycles fill the two flops
 SAMPLER_FLUSH = 20e-9
+
+OVERLOADS = {"p125": 1.25, "m125": -1.25}
+OUTPUTS = ["v(xadsm.out1p)", "v(xadsm.out1n)", "v(xadsm.out2p)", "v(xadsm.out2n)"]
+RECOVERY_FREQUENCY = 0.05
+RECOVERY_DUTY = 0.01
 
 
 def plateaus(time, stimulus, level, tolerance=0.005, shortest=2e-6):
@@ -101,14 +106,68 @@ def sampler(folder, vdd, least=3):
     return {"duty_y": duty_y, "duty_q2": duty_q2, "duty_difference": abs(duty_q2 - duty_y), "periods": periods}
 
 
+def overload(folder, vdd):
+    table = read_table(folder / "overload.dat", ["time", "v(y)", "u"] + OUTPUTS)
+    time, output, stimulus = table["time"], table["v(y)"], table["u"]
+    low, high = band(vdd)
+
+    # f0 from the settled zero-input cycle ahead of the first overload
+    zeros = plateaus(time, stimulus, 0.0)
+    if len(zeros) != 3:
+        raise MeasurementError(f"the input sits at u = 0 in {len(zeros)} stretches, three expected")
+    settled_stop = zeros[0][1]
+    if settled_stop - WINDOW < STARTUP_BOUND:
+        raise MeasurementError(f"the zero-input window opens at {settled_stop - WINDOW:g} s, before the start-up bound")
+    frequency, duty = frequency_and_duty(time, output, low, high, settled_stop - WINDOW, settled_stop)
+    figures = {"f0_mhz": frequency / 1e6, "duty_zero": duty}
+
+    rising, falling = edges(time, output, low, high)
+    toggles = numpy.sort(numpy.concatenate((rising, falling)))
+    for name, level in OVERLOADS.items():
+        found = plateaus(time, stimulus, level)
+        if len(found) != 1:
+            raise MeasurementError(f"the input sits at u = {level:g} in {len(found)} stretches, one expected")
+        start, stop = found[0]
+        following = [zero for zero in zeros if zero[0] > stop]
+        if not following or following[0][0] - stop > 1e-6:
+            raise MeasurementError(f"the input does not return to u = 0 after the stretch at u = {level:g}")
+        back, end = following[0]
+
+        # y's edges while the overload lasts, and its longest still stretch in that time
+        during = toggles[(toggles > start) & (toggles < stop)]
+        figures[f"edges_{name}"] = len(during)
+        figures[f"dwell_{name}_us"] = float(numpy.max(numpy.diff(numpy.concatenate(([start], during, [stop]))))) * 1e6
+
+        # the same stretches from edge to edge, however far they reach past the overload
+        around = [(first, second) for first, second in zip(toggles[:-1], toggles[1:]) if second > start and first < stop]
+        if not around or around[0][0] > start or around[-1][1] < stop:
+            raise MeasurementError(f"y has no edge before or after the stretch at u = {level:g}")
+        figures[f"still_{name}_us"] = max(second - first for first, second in around) * 1e6
+
+        # only periods that start after the return and end before the next overload count
+        window = (time >= back) & (time <= end)
+        recovery = (time[window], output[window], low, high, frequency, 0.5, RECOVERY_FREQUENCY, RECOVERY_DUTY)
+        recovered = settled_from(*recovery)
+        figures[f"recovery_{name}_us"] = (recovered - back) * 1e6
+        figures[f"recovery_crossing_{name}_us"] = (settling_crossing(*recovery) - back) * 1e6
+
+        # integrator outputs from the overload's start to the recovery
+        span = (time >= start) & (time <= recovered)
+        for stage in ("out1", "out2"):
+            both = numpy.concatenate([table[f"v(xadsm.{stage}{side})"][span] for side in "pn"])
+            figures[f"{stage}_low_{name}_v"] = float(both.min())
+            figures[f"{stage}_high_{name}_v"] = float(both.max())
+    return figures
+
+
 def main(argv):
-    if len(argv) not in (1, 2) or argv[0] not in ("top", "mismatch", "sampler"):
+    if len(argv) not in (1, 2) or argv[0] not in ("top", "mismatch", "sampler", "overload"):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = {"top": top, "mismatch": mismatch, "sampler": sampler}[argv[0]](folder, vdd)
+        figures = {"top": top, "mismatch": mismatch, "sampler": sampler, "overload": overload}[argv[0]](folder, vdd)
     except (KeyError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1

@@ -4,13 +4,15 @@ import numpy
 
 
 def power_spectrum(samples):
-    """One-sided power spectrum with a Hann window, scaled so that a sine of amplitude A sums to A^2/2."""
+    """One-sided power spectrum with a periodic Hann window, scaled so that a sine of amplitude A sums to A^2/2."""
     samples = numpy.asarray(samples, dtype=numpy.float64)
     if samples.ndim != 1 or len(samples) < 64:
         raise ValueError(f"at least 64 samples in one dimension are needed, not {samples.shape}")
     if not numpy.all(numpy.isfinite(samples)):
         raise ValueError("the samples hold values that are not finite")
-    window = numpy.hanning(len(samples))
+    # the periodic window has its zeros on the record's bins, so a coherent tone stays in three bins;
+    # numpy.hanning is the symmetric one, which leaks the tone into every bin at about -63 dBc two away
+    window = numpy.hanning(len(samples) + 1)[:-1]
     spectrum = numpy.abs(numpy.fft.rfft((samples - samples.mean()) * window)) ** 2
     spectrum *= 2 / (numpy.sum(window) ** 2 * 1.5)
     spectrum[0] /= 2
@@ -48,13 +50,16 @@ def plot(record, image, title):
     from matplotlib import pyplot
 
     data = numpy.load(record)
-    frequency, power = data["frequency"], data["power"]
+    frequency = data["frequency"]
     figure, axes = pyplot.subplots(figsize=(8, 4.5), dpi=100)
-    axes.plot(frequency[1:] / 1e3, 10 * numpy.log10(numpy.maximum(power[1:], 1e-20)), linewidth=0.8)
+    for power, result, label in ((data["power"], data["sndr_db"], "edges 0"), (data["power_dual"], data["sndr_dual_db"], "edges 1")):
+        axes.plot(frequency[1:] / 1e3, 10 * numpy.log10(numpy.maximum(power[1:], 1e-20)), linewidth=0.8,
+                  label=f"{label}, in-band SNDR {float(result):.1f} dB")
     axes.axvline(5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dB re full scale)")
-    axes.set_title(f"{title}, in-band SNDR {float(data['sndr_db']):.1f} dB")
+    axes.set_title(f"{title}, periodic Hann window")
+    axes.legend(fontsize=8)
     axes.set_xlim(0, frequency[-1] / 1e3)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -5,12 +5,14 @@
 
 point reads transfer.dat in FOLDER ($SIGNOFF_DIR by default) and prints the figures of one run, with
 the supply from $SIGNOFF_VDD. table reads every point's logs under ROOT/build, prints the table of
-doc/transfer.rst and writes build/transfer/table.csv.
+doc/transfer.rst, writes build/transfer/table.csv and names the commit checked out at ROOT in
+build/transfer/commit.
 """
 
 import csv
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -110,7 +112,19 @@ def collect(root, u):
     return row
 
 
+def head(root):
+    """Short hash of the commit checked out at root."""
+    try:
+        result = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True)
+    except OSError as error:
+        raise MeasurementError(f"git: {error}") from error
+    if result.returncode:
+        raise MeasurementError(f"{root}: no commit to name the sweep by: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def table(root):
+    commit = head(root)
     rows = [collect(root, u) for u in INPUTS]
     zero = rows[INPUTS.index(0.0)]
     for row in rows:
@@ -124,6 +138,7 @@ def table(root):
         writer.writeheader()
         for row in rows:
             writer.writerow({key: row.get(key, "") for key in FIELDS})
+    (folder / "commit").write_text(commit + "\n")
     return rows
 
 
