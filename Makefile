@@ -183,11 +183,12 @@ model-sndr: layout
 # the law of white time quantisation, and against every rate and edges mode
 FIT_SS125 := build/signoff/drawnasync.sim.model/spec/model/ss_1v62_125/model_parameters.json
 
-$(FIT_SS125): layout
+$(FIT_SS125): | layout
 	signoff sim $(CONFIG) model --corner ss_1v62_125
 
 model-resolution: $(FIT_SS125)
-	PYTHONPATH=python $(PYTHON) -m drawnasync.modes resolution $(FIT_SS125) build/resolution.rst doc/resolution.png
+	PYTHONPATH=python $(PYTHON) -m drawnasync.modes resolution $(FIT_SS125) build/resolution.rst doc/resolution.png \
+		"model at ss_1v62_125, -6 dBFS 1 kHz, decimation by 10000"
 
 model-rates: $(FIT_SS125)
 	PYTHONPATH=python $(PYTHON) -m drawnasync.modes rates $(FIT_SS125) build/rates.rst

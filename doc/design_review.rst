@@ -353,3 +353,54 @@ covered by the run named.
      - Each MIM array is edged by 2 um dummy strips of capm on one vss frame. rc1 and rc2 take
        16,247 and 25,711 um2.
      - area figures of signoff/rc1.toml and signoff/rc2.toml
+
+Review of the plan for the modes of the digital channel
+--------------------------------------------------------
+
+The plan for the channel's modes, and the measurement of the model's SNDR, were reviewed in the same
+way. The cases below held, and each is covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 30
+     - The overrange flag has no sharp edge. The high time 1/(2 f0 (1 - u)) grows without bound as u
+       nears 1, so one dwell count marks u = 0.8 at ss_1v62_125 (672 clocks) but u = 0.887 at
+       ff_1v98_m40. A flag raised only with the word in which the dwell passed its count misses the
+       later words that the overload and the loop's recovery corrupt, about five at 160 kS/s.
+     - medium
+     - ``over`` means \|u\| above 0.8 at the slowest corner. Its bound is a time, 3.6 us (720 cycles
+       at 200 MHz), 51 cycles above the longest dwell of the model fitted at ss_1v62_125 at \|u\| =
+       0.8. It marks every word whose three output periods hold a sample of a dwell past the bound or
+       of the 25 us that follow its end. The overload bench recovered within 12.3 to 15.1 us
+       (17.7 zero-input periods at most), and 25 us covers that number of periods at the slowest
+       corner's f0.
+     - ``decimator`` bench, rows ``decimator_over`` and ``decimator_over_limit``; ``make overload``
+       (doc/overload.rst)
+   * - 31
+     - The mode inputs were to be static, yet a controller changes them mid-stream with no
+       synchroniser, and a word could then mix samples of two modes. After reset valid rose on the
+       first two words, whose sums reach back before the reset, unlike after a mode change.
+     - low
+     - edges and rate are registered in the clk domain, and a change of either, or reset, restarts
+       the decimator. valid stays low for words 1 to 3 after the restart, whose sinc-cubed span reaches
+       back before it, so the fourth is the first word shown. The default mode's words are the
+       specification's, bit for bit, at the same clocks.
+     - ``decimator`` bench, rows ``decimator_restart``, ``decimator_refill`` and
+       ``decimator_reset_word``; fault ``decimator_restart``
+   * - 32
+     - The model's SNDR was read through numpy.hanning, the symmetric Hann window, whose zeros fall
+       between the DFT's bins. A coherent tone leaked into every bin (-63 dBc two bins away from a
+       400-word tone), and the ideal model seemed to stop near 71 dB however finely y was sampled.
+     - medium
+     - The spectrum takes the periodic Hann window, in which a coherent tone stays in three bins. The
+       ideal model then reads 60.1, 66.1, 72.9 and 79.4 dB at 1, 2, 4 and 10 samples a clock
+       (doc/failures/spectrum_symmetric_window.rst).
+     - tests/test_spectrum.py, which fails on the old window by 22 dB; ``python3 -m drawnasync.modes
+       windows``

@@ -16,3 +16,7 @@ The rest of the difference from the schematic's 8.7 uA comes from the finger wid
 xm2 is four 4 um fingers and the mirror devices are 8 um fingers, which fall in other bins of the
 kit's models than the 16 um devices of the schematic. The schematic with the same fingers gives
 7.8 uA as well.
+
+Since the drawn cell's 7.8 uA sat 10 % under the schematic's 8.7 uA, xr1 was shortened from 44 to
+42.5 um, which centres the drawn cell's 5.5 to 13.2 uA over the corners in its 5 to 15 uA window
+again (8.2 uA at tt_1v80_27).

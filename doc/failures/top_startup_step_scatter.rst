@@ -24,5 +24,5 @@ crossing read 13.380 us against 13.378 us at 0.5 ns at
 tt_1v80_27 and 17.855 against 17.830 us at ss_1v62_m40, f0 moved 0.0006 MHz, and a run at
 ff_1v98_m40 took 134 s of wall time beside four others. A 0.5 ns step with the default tolerance was
 also tried. Its crossing read 13.395 us at tt_1v80_27 and 17.823 us at ss_1v62_m40, but the run at
-ss_1v62_m40 took 249 s of processor time. The ``make steps`` table in the README is from the runs at
+ss_1v62_m40 took 249 s of processor time. The ``make steps`` table in the datasheet is from the runs at
 2 ns and 0.5 ns with the option set.

@@ -1,6 +1,6 @@
 """SNDR of the model against the sampler's time resolution and against the channel's modes.
 
-    python3 -m drawnasync.modes resolution PARAMETERS.json TABLE.rst IMAGE.png
+    python3 -m drawnasync.modes resolution PARAMETERS.json TABLE.rst IMAGE.png TITLE
     python3 -m drawnasync.modes rates PARAMETERS.json TABLE.rst
     python3 -m drawnasync.modes windows
 
@@ -101,6 +101,8 @@ def resolution_plot(f0, rows, image, title):
     axes.semilogx(resolution * 1e9, [row[2] for row in rows], "o-", label="model, periodic Hann window")
     span = numpy.geomspace(resolution.min(), resolution.max(), 50)
     axes.semilogx(span * 1e9, [law(f0, value) for value in span], "--", label=f"white time quantisation, f0 {f0 / 1e6:.3f} MHz")
+    axes.set_xticks(resolution * 1e9, [f"{value * 1e9:g}" for value in resolution])
+    axes.minorticks_off()
     axes.set_xlabel("sampler time resolution (ns)")
     axes.set_ylabel("in-band SNDR (dB)")
     axes.set_title(title, fontsize=9)
@@ -122,14 +124,14 @@ def main(argv):
     parameters = fit.load_parameters(argv[1])
     lines = []
     if argv[0] == "resolution":
-        if len(argv) != 4:
+        if len(argv) != 5:
             print(__doc__.strip(), file=sys.stderr)
             return 2
         f0, rows = resolution_sweep(parameters)
         lines += ["   * - samples a clock", "     - resolution (ns)", "     - SNDR, model (dB)", "     - white time quantisation (dB)"]
         for factor, resolution, measured, expected in rows:
             lines += [f"   * - {factor}", f"     - {resolution * 1e9:.3g}", f"     - {measured:.1f}", f"     - {expected:.1f}"]
-        resolution_plot(f0, rows, argv[3], f"model, -6 dBFS 1 kHz, decimation by {fit.DECIMATION}, {argv[1]}")
+        resolution_plot(f0, rows, argv[3], argv[4])
     else:
         rows = rate_table(parameters)
         lines += ["   * - decimation", "     - output rate (kS/s)", "     - band (kHz)", "     - edges", "     - SNDR, model (dB)"]
