@@ -403,9 +403,10 @@ scale y stops toggling (doc/overload.rst), but inside it the high or low time 1/
 also grows without bound as \|u\| nears 1, so no dwell count separates the two exactly. ``over``
 counts how long the rising-edge sample of y has stayed still, against a bound of 3.6 us (720 clocks
 at 200 MHz, the parameters OVER_NS and CLOCK_MHZ of adsm_digital). The model fitted at ss_1v62_125, the
-slowest corner, dwells at most 669 clocks at \|u\| = 0.8, so the bound has 51 clocks (7 %) of margin
-there. In terms of the zero-input limit cycle of each corner (CI run of cfc32cd) the bound is passed
-at
+slowest corner (its fit in the CI run of 0291572, which python/drawnasync/vectors.py records), dwells
+at most 669 clocks at \|u\| = 0.8, so the bound has 51 clocks (7 %) of margin there. In terms of the
+zero-input limit cycle of the extracted whole at each corner (``top``, CI run of cfc32cd) the bound is
+passed at
 
 .. list-table::
    :header-rows: 1
