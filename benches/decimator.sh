@@ -38,16 +38,27 @@ sum() {
     shift
     for case in "$@"; do
         grep -E "^case $case: " "decimator_case$case.log"
-    done | awk -v field="$field" '{ for (i = 3; i < NF; i += 2) if ($i == field) total += $(i + 1) } END { print total + 0 }'
+    done | awk -v field="$field" -v cases=$# '
+        { found = 0; for (i = 3; i < NF; i += 2) if ($i == field && $(i + 1) ~ /^[0-9]+$/) { total += $(i + 1); found = 1 }
+          if (!found) exit 1; lines++ }
+        END { if (lines != cases) exit 1; print total + 0 }'
 }
 
-echo "mismatches = $(sum mismatches {0..7})"
-echo "words = $(sum words {0..7})"
-echo "restart_mismatches = $(sum mismatches 8)"
-echo "refill_valids = $(sum refill_valids {0..10})"
-echo "over_mismatches = $(sum mismatches 9 10)"
-echo "over_words = $(sum flagged 9)"
-echo "over_at_limit = $(sum flagged 10)"
+# a case line without the figure, or a missing case, fails the bench
+report() {
+    local name=$1 field=$2 value
+    shift 2
+    value=$(sum "$field" "$@") || { echo "a case of $* printed no $field" >&2; exit 1; }
+    echo "$name = $value"
+}
+
+report mismatches mismatches {0..7}
+report words words {0..7}
+report restart_mismatches mismatches 8
+report refill_valids refill_valids {0..10}
+report over_mismatches mismatches 9 10
+report over_words flagged 9
+report over_at_limit flagged 10
 
 # a run that ends without its figures fails
 for figure in reset_unknowns reset_mismatches; do
