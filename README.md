@@ -245,7 +245,10 @@ sky130A kit under PDK_ROOT, which no registry serves, and stops at once if one i
 The CI run of cfc32cd took 867 s on an 8-core machine, all eight configurations running at once, and
 81.4 minutes of processor time (`times` at the end of .ci/run: 79 min 55.9 s user and 1 min 26.4 s
 system), within the budget of 150 minutes and the aim of 100. `make model-sndr`, `make
-model-resolution` and `make model-rates` ran beside it at low priority. .ci/run samples the user and
+model-resolution` and `make model-rates` ran beside it at low priority. The CI runs of 0c40a70 and
+a866c8e, which changed only documents, a plot's title, tests and the decimator bench's reporting, took
+88.2 and 95.4 minutes (922 and 981 s) with nothing beside them. `top` alone took 592, 562 and 832 s
+of processor time in the three runs. That spread was not traced. .ci/run samples the user and
 system time of every process that works in a folder under build/signoff (`python3 -m
 drawnasync.cputime`) and prints each bench's share, and the wall time of every bench
 (`python3 -m drawnasync.walltime`). The largest shares in that run:
