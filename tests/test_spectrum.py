@@ -3,6 +3,7 @@ import math
 import numpy
 import pytest
 
+from drawnasync.modes import symmetric_sndr
 from drawnasync.spectrum import power_spectrum, sndr
 
 
@@ -30,13 +31,7 @@ def test_symmetric_window_would_read_leakage():
     # the same record through numpy.hanning reads about 20 dB low, which the test above must not
     rate, count, tone, band = 20e3, 400, 1e3, 5e3
     samples = tone_and_noise(count, rate, tone, 0.5, 90.0, seed=11)
-    window = numpy.hanning(count)
-    leaked = numpy.abs(numpy.fft.rfft(samples * window)) ** 2
-    resolution = rate / count
-    centre, last = round(tone / resolution), int(band / resolution)
-    signal = leaked[centre - 3:centre + 4].sum()
-    noise = leaked[4:centre - 3].sum() + leaked[centre + 4:last + 1].sum()
-    assert sndr(samples, rate, tone, band) - 10 * math.log10(signal / noise) > 15.0
+    assert sndr(samples, rate, tone, band) - symmetric_sndr(samples, rate, tone, band) > 15.0
 
 
 def test_tone_stays_in_its_bins():

@@ -14,10 +14,10 @@ from dataclasses import replace
 import numpy
 
 from . import fit, model
+from .decimator import RATIOS
 from .spectrum import sndr
 
 FACTORS = (1, 2, 4, 10, 20)
-RATIOS = (10000, 5000, 2500, 1250)
 
 
 def sinc3(counts, ratio):
@@ -35,17 +35,21 @@ def law(f0, resolution, band=5e3, amplitude=fit.AMPLITUDE):
     return 10 * math.log10(3 * amplitude ** 2 / (16 * f0 * band * resolution ** 2))
 
 
+def plain_record(parameters, factor, words, ratio=fit.DECIMATION):
+    """The tone's words as u, with y sampled factor times in each 5 ns clock and summed into the plain filter."""
+    clocks = (fit.WORDS_SKIPPED + words + 1) * ratio
+    samples = model.sampled_output(parameters, fit.AMPLITUDE, fit.TONE, factor * clocks, fit.SEED,
+                                   period=1 / (factor * model.CLOCK))
+    found = sinc3(samples.reshape(clocks, factor).sum(axis=1), ratio)
+    return 2 * found[fit.WORDS_SKIPPED:fit.WORDS_SKIPPED + words] / (factor * ratio ** 3) - 1
+
+
 def resolution_sweep(parameters, factors=FACTORS, ratio=fit.DECIMATION, words=fit.WORDS):
     """SNDR with y sampled k times in each 5 ns clock and the k samples summed, for each k."""
     f0, _ = model.limit_cycle(replace(parameters, noise_density=0.0))
-    clocks = (fit.WORDS_SKIPPED + words + 1) * ratio
     rows = []
     for factor in factors:
-        samples = model.sampled_output(parameters, fit.AMPLITUDE, fit.TONE, factor * clocks, fit.SEED,
-                                       period=1 / (factor * model.CLOCK))
-        counts = samples.reshape(clocks, factor).sum(axis=1)
-        found = sinc3(counts, ratio)[fit.WORDS_SKIPPED:fit.WORDS_SKIPPED + words]
-        record = 2 * found / (factor * ratio ** 3) - 1
+        record = plain_record(parameters, factor, words, ratio)
         resolution = 1 / (factor * model.CLOCK)
         rows.append((factor, resolution, sndr(record, model.CLOCK / ratio, fit.TONE, 5e3), law(f0, resolution)))
     return f0, rows
@@ -67,11 +71,7 @@ def window_table(factors=(1, 2, 4, 10), words=(400, 800), ratio=fit.DECIMATION):
     rows = []
     for count in words:
         for factor in factors:
-            clocks = (fit.WORDS_SKIPPED + count + 1) * ratio
-            samples = model.sampled_output(parameters, fit.AMPLITUDE, fit.TONE, factor * clocks, fit.SEED,
-                                           period=1 / (factor * model.CLOCK))
-            found = sinc3(samples.reshape(clocks, factor).sum(axis=1), ratio)
-            record = 2 * found[fit.WORDS_SKIPPED:fit.WORDS_SKIPPED + count] / (factor * ratio ** 3) - 1
+            record = plain_record(parameters, factor, count, ratio)
             rate = model.CLOCK / ratio
             rows.append((count, factor, symmetric_sndr(record, rate, fit.TONE, 5e3), sndr(record, rate, fit.TONE, 5e3)))
     return rows
