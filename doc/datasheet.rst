@@ -93,7 +93,7 @@ Pins
      - 200 MHz sampling clock
    * - rst_n
      - in
-     - synchronous reset, active low
+     - synchronous reset, active low, for at least two clocks
    * - y
      - in
      - the comparator output, asynchronous to clk
@@ -199,8 +199,9 @@ solved first. The bias cell's latch starts the beta multiplier within about 0.3 
 the op-amps' outputs recover from near vss within a few microseconds, and after a first period of
 about 5 us the duty cycle settles, its error halving from one period to the next. The start-up
 time is read from the start of the ramp to the first of three periods within 1 % of the settled f0 and
-0.001 of the settled duty cycle. It is bounded at 20 us, and every figure of the whole-loop benches is
-read after that bound.
+0.001 of the settled duty cycle. At zero input it is bounded at 20 us, and every window of the
+whole-loop benches opens after that bound. Away from zero input the loop settles later, and at
+u = +-0.5 at the slow corners it was seen to take longer than 20 us.
 
 .. image:: limit_cycle.png
 
@@ -396,7 +397,10 @@ default mode every shown word is the specification's, bit for bit, at the same c
    * - over
      - registered with data; see below
    * - reset
-     - synchronous, active low; data, valid and over are 0 on the clock after it
+     - synchronous, active low, held for at least two rising edges of clk with edges and rate driven;
+       data, valid and over are 0 on the clock after it. After a one-clock reset from power-up valid
+       never rises in RTL simulation, because the decimator's count is loaded from the rate register
+       before that register is set.
 
 The overrange flag ``over`` marks words that an input beyond full scale has corrupted. Beyond full
 scale y stops toggling (doc/overload.rst), but inside it the high or low time 1/(2 f0 (1 - \|u\|))

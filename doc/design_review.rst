@@ -404,3 +404,9 @@ way. The cases below held, and each is covered by the run named.
        (doc/failures/spectrum_symmetric_window.rst).
      - tests/test_spectrum.py, which fails on the old window by 22 dB; ``python3 -m drawnasync.modes
        windows``
+   * - 33
+     - A one-clock reset from power-up leaves valid low in RTL simulation. The 20 us start-up bound
+       is read at zero input.
+     - low
+     - The datasheet asks for two reset clocks; it and the README name the bound's input.
+     - none; documents only

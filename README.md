@@ -69,7 +69,7 @@ the same run. The worst value over the corners named is given, with the corner w
 | duty cycle at u = -0.5 | 0.23 to 0.27 | 0.2501 to 0.2509 (ff_1v98_125) | all five | `top`, whole extracted |
 | zero-input \|D - 0.5\|, nominal | at most 0.003 | 0.000096 (ss_1v62_m40) | all five | `top`, whole extracted |
 | zero-input \|D - 0.5\|, 30 mismatch seeds | at most 0.015 | 0.0071 (ss_1v62_125); sigma(D) 0.0028 at both corners | ss_1v62_m40, ss_1v62_125 | `mismatch`, whole extracted |
-| start-up of the modulator from the supply ramp | at most 20 us | 13.6 us at tt; 10.3 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
+| start-up of the modulator from the supply ramp, at zero input | at most 20 us | 13.6 us at tt; 10.3 (ff_1v98_125) to 18.9 (ss_1v62_m40) us | all five | `top`, whole extracted |
 | analog supply power, zero input | at most 2.6 mW | 0.665 mW | tt_1v80_27 | `top`, whole extracted |
 | op-amp 1 DC gain, integrator load | at least 60 dB | 71.6 dB (72.1 dB in signoff/opamp.toml) | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
 | op-amp 1 unity-gain bandwidth | at least 15 MHz | 19.6 MHz | ss_1v62_125 | `loop1`, op-amp, rc1 and bias extracted |
