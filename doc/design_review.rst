@@ -358,7 +358,8 @@ Review of the plan for the modes of the digital channel
 --------------------------------------------------------
 
 The plan for the channel's modes, and the measurement of the model's SNDR, were reviewed in the same
-way. The cases below held, and each is covered by the run named.
+way. The cases below held. Each but case 33, which changed documents alone, is covered by the run
+named.
 
 .. list-table::
    :header-rows: 1
